@@ -1,0 +1,66 @@
+# OVARC: benches through signoff, logic builds, model and checks
+
+SIGNOFF ?= signoff
+CONFIG := signoff/ovarc.toml
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+
+.PHONY: all typ calib thd noise loop startup comparator crossings gmid check test signoff cosim clean
+
+all: cosim
+
+-include mk/logic.mk
+
+# one bench at one corner; CORNER takes a process (tt ss ff) or a corner name
+define bench_at_corner
+	@corner=$$($(PYTHON) tools/pick_corner.py signoff/ovarc.limits.toml $(CORNER) $(if $(TEMP),--temp $(TEMP))) && \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$corner $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+endef
+
+typ: cosim
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt
+
+calib: cosim
+	$(call bench_at_corner,calib)
+
+thd: cosim
+	$(call bench_at_corner,thd)
+
+noise:
+	$(call bench_at_corner,noise)
+
+loop:
+	$(call bench_at_corner,loop)
+
+startup:
+	$(call bench_at_corner,startup)
+
+comparator:
+	$(call bench_at_corner,comparator)
+
+crossings: cosim
+	$(SIGNOFF) sim tb/crossings.toml calib ramp
+
+gmid:
+	mkdir -p build/gmid
+	cd build/gmid && ngspice -b ../../tb/gmid.sp > gmid.log 2>&1
+	$(PYTHON) tools/gmid_table.py build/gmid > doc/gmid.md
+
+cells/tune.spice: tools/gen_tune.py
+	$(PYTHON) tools/gen_tune.py > $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* Pseudo-differential DDOFA MOS-C biquad, low-pass output on the C2 nodes
+.subckt biquad inp inn outp outn vg vcm ibn1 ibn2 ibn3 ibn4 vddq vdds vdda vss
+
+* + half: integrator 1 forces r1 - bp = in - lp, integrator 2 forces r2 = bp
+xd1p outp inp bpp r1p r1p bpp vcm ibn1 vddq vdds vdda vss ddofa
+xd2p vcm bpp vcm r2p r2p outp vcm ibn2 vddq vdds vdda vss ddofa
+
+* - half
+xd1n outn inn bpn r1n r1n bpn vcm ibn3 vddq vdds vdda vss ddofa
+xd2n vcm bpn vcm r2n r2n outn vcm ibn4 vddq vdds vdda vss ddofa
+
+* resistor pairs across the halves, midpoints on vcm
+xr1 r1p r1n vg vcm vdda vss rpair_r1
+xr2 r2p r2n vg vcm vdda vss rpair_r2
+
+* C1 on bp, C2 on lp (the 0.5 pF output load makes up C2)
+xc1p bpp vss cap8p
+xc1n bpn vss cap8p
+xc2p outp vss cap7p5
+xc2n outn vss cap7p5
+
+* wire-load estimates
+cwbp bpp vss 8f
+cwbn bpn vss 8f
+cwop outp vss 8f
+cwon outn vss 8f
+.ends biquad

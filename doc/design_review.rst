@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and later by a second reading
+of the plan and the specification. This table keeps what they found, the fix, and the run that covers each
+case. Figures are from schematic runs; the run is named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The paper's gate shift turns M5 to M8 off at 3.0 V, ss_cold (the quad would need about 3.96 V).
+     - serious
+     - The shift is in the sources. All eight gates sit on the inputs, M5 to M8 on vddq, M1 to M4 on vdds,
+       0.3 to 0.4 V lower.
+     - ``tb/ddofa_dc.sp`` (port A over vcm +/- 0.3 V at ss_cold, 3.0 V), and the THD and loop rows at ss_cold.
+   * - R2
+     - With the triode bodies on vss the gate needs 2.92 to 3.0 V at ss_hot, above the top tap.
+     - serious
+     - Triode pairs and the string diode in an isolated p-well on vcm over deep n-well. vg spans about 2.10 to
+       2.68 V over the codes.
+     - The calib row at ss_hot (final code printed), and the crossing run at ss_hot with res low.
+   * - R3
+     - The string's span follows the poly sheet resistance (15 % short at res low).
+     - moderate
+     - The string is graded for 3.5 % a code and centred so that the four corners need codes 6 to 25
+       (``tools/gen_tune.py``, code sweep of ``tune`` at each corner).
+     - The crossing run at ss_hot with res low.
+   * - R4
+     - Calibration starts while VDDA still ramps, and ends at 00000 or 11111 with done high.
+     - serious
+     - The SAR waits for ``ready`` and then 24 cycles.
+     - ``tb/ovarc_cal_tb.sv`` (late ready, reset in the middle), and the whole-circuit run with VDDA ramping
+       after reset release.
+   * - R5
+     - A strobe on the edge that ends the window reads the replica 3 to 8 % short.
+     - serious
+     - A settle cycle between integrate and compare.
+     - The calib bench prints the replica output at the window end and at the strobe.
+   * - R6
+     - The SAR truncates, so quantisation is 0 to -3.6 % and the budget sums to 6.3 %.
+     - serious
+     - Precharge past the target swing so that each pass rounds (now a quarter step, see C2).
+     - ``tb/ovarc_cal_tb.sv`` (every target in quarter steps), and the calib rows.
+   * - R7
+     - Replica offsets integrate with no loop round them (2.4 % sigma of f0).
+     - serious
+     - Two chopped passes, reference and precharge swapped and the comparator sense inverted.
+     - The f0 mismatch row, and the codes of both passes printed by the calib bench.
+   * - R8
+     - A NAND latch after a PMOS StrongARM is forced to 1 and 1 in every reset phase.
+     - serious
+     - NOR SR latch, buffered from the regeneration nodes.
+     - ``tb/comparator.sp`` reads the latch 250 ns after the strobe has fallen.
+   * - R9
+     - Sizing the quad for offset puts the r2 node pole too low for 55 degrees at ff_cold.
+     - moderate
+     - With chopping the quad is sized for bandwidth and noise.
+     - The loop row at ff_cold.
+   * - R10
+     - The kit's triode noise reads low at VDS = 0.
+     - moderate
+     - The noise bench measures a lone triode unit against 4kT gds and adds what is missing, node by node.
+     - ``tb/noise.sp`` prints ``triode_noise_ratio`` and both figures.
+   * - R11
+     - CI time on two cores.
+     - moderate
+     - Two THD periods, the logic frozen after done.
+     - The CI log's run time.
+   * - C1
+     - The square-law quad at 1.25 and 0.95 V overdrive cannot meet the noise row within the current budget
+       (about 220 uV against 150 uV).
+     - serious
+     - Regulated quad rails (vddq for about 0.7 V overdrive at vcm), degenerated folding sinks.
+     - The noise row at every corner.
+   * - C2
+     - Rounding the mean of two half-step-rounded codes can err by a full step.
+     - serious
+     - Each pass crosses a quarter step past the target (precharge at vcm +/- 0.2537 V) and the logic rounds
+       the mean up, so the error stays within +/- 0.75 step.
+     - ``tb/ovarc_cal_tb.sv`` (worst error 6/8 step over 750 calibrations).
+   * - C3
+     - A chopped pass clips at the end of the code range at the extreme corners.
+     - serious
+     - The diode overdrive carries most of the mobility spread, and the string is centred so that every
+       corner's code lies at least five codes from either end.
+     - The code sweep of ``tune`` (codes 6 to 25 at the four corners); f0 mismatch samples at ff_cold and
+       ss_hot are not run yet.
+   * - C4
+     - Nothing generates ``ready``, so a slow VDDA ramp is calibrated below the supply range.
+     - serious
+     - A supply detector compares divided VDDA with vcm and asserts ``ready`` above about 2.9 V.
+     - ``tb/detect.sp`` (threshold 2.896 to 2.899 V at the corners), and the whole-circuit run with a 1 ms ramp.

@@ -1,0 +1,1 @@
+"""OVARC design scripts and measurements."""

@@ -1,0 +1,28 @@
+* OVARC start-up calibration with the SAR in d_cosim, then f0 and Q from two tones
+.include $ROOT/cells/biquad.spice
+.include $ROOT/cells/replica.spice
+.include $ROOT/cells/ovarc_analog.spice
+.param supply_start=0 supply_ramp=2u reset_release=2.2u
+.include $ROOT/tb/bench_supplies.inc
+.include $ROOT/tb/bench_logic.inc
+
+* 50 kHz and 150 kHz tones, 0.2 Vpp differential each, through the driver's 1 kOhm
+vinp_a inp_a vcm sin(0 0.05 50k)
+vinp_b inp_b inp_a sin(0 0.05 150k)
+rinp inp_b vinp 1k
+vinn_a inn_a vcm sin(0 -0.05 50k)
+vinn_b inn_b inn_a sin(0 -0.05 150k)
+rinn inn_b vinn 1k
+
+.options reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre) v(cmp)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.crp) v(xdut.crn)
+tran 10n 112u 0 20n uic
+linearize
+wrdata calib.dat v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre)
++ v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.crp) v(xdut.crn)
+.endc
+.end

@@ -1,0 +1,216 @@
+"""Post scripts of the whole-circuit benches: read the run's wrdata records and print figures.
+
+Run by signoff after each run of a deck, as `python3 tb/post.py BENCH`, with SIGNOFF_DIR set.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ovarc import measure  # noqa: E402
+from ovarc.measure import MeasurementError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+SETTLE_AFTER_DONE = 20e-6
+CODE_BITS = ("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    edges = np.where(above[1:] != above[:-1])[0]
+    edges = [i for i in edges if above[i + 1] == rising]
+    result = []
+    for i in edges:
+        fraction = (level - value[i]) / (value[i + 1] - value[i])
+        result.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return np.array(result)
+
+
+def sample(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def logic_timing(vectors):
+    """Reset release, done, and the cycles between them, from a whole-circuit record."""
+    time = vectors["time"]
+    vddd = float(np.max(vectors["v(rst_n)"]))
+    release = crossings(time, vectors["v(rst_n)"], vddd / 2)
+    if release.size == 0:
+        raise MeasurementError("reset is never released in the record")
+    done = crossings(time, vectors["v(done)"], vddd / 2)
+    done = done[done > release[0]]
+    if done.size == 0:
+        raise MeasurementError("done never rises: calibration did not finish in the record")
+    clock = crossings(time, vectors["v(clk)"], vddd / 2)
+    cycles = int(np.sum((clock > release[0]) & (clock < done[0])))
+    return release[0], done[0], cycles, vddd
+
+
+def pass_codes(vectors, vddd):
+    """Code of each pass and the replica output at each window end and strobe."""
+    time = vectors["time"]
+    level = vddd / 2
+    strobe_rise = crossings(time, vectors["v(strobe)"], level)
+    strobe_fall = crossings(time, vectors["v(strobe)"], level, rising=False)
+    window_end = crossings(time, vectors["v(integ)"], level, rising=False)
+    if strobe_fall.size < 10 or strobe_rise.size < 10 or window_end.size < 10:
+        raise MeasurementError(f"{strobe_fall.size} compare cycles in the record, two passes need 10")
+    replica = vectors["v(xdut.crp)"] - vectors["v(xdut.crn)"]
+    codes = []
+    for last in (4, 9):
+        before = strobe_fall[last] - 50e-9
+        code = sum(int(sample(time, vectors[name], before) > level) << (4 - k) for k, name in enumerate(CODE_BITS))
+        decision = sample(time, vectors["v(cmp)"], before) > level
+        chop = sample(time, vectors["v(chop)"], before) > level
+        codes.append((code & ~1) | int(decision != chop))
+    lsb_replica = [(1e3 * sample(time, replica, window_end[k] + 5e-9), 1e3 * sample(time, replica, strobe_rise[k] + 5e-9))
+                   for k in (4, 9)]
+    return codes, lsb_replica
+
+
+def final_code(vectors, at, vddd):
+    time = vectors["time"]
+    return sum(int(sample(time, vectors[name], at) > vddd / 2) << (4 - k) for k, name in enumerate(CODE_BITS))
+
+
+def up_to(vectors, stop):
+    keep = vectors["time"] <= stop
+    return {name: value[keep] for name, value in vectors.items()}
+
+
+def calib():
+    vectors = measure.read_wrdata(run_dir() / "calib.dat")
+    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    release, done, cycles, vddd = logic_timing(vectors)
+    (code1, code2), ((end1, strobe1), (end2, strobe2)) = pass_codes(vectors, vddd)
+    code = final_code(vectors, done + 1e-6, vddd)
+
+    duration = 20e-6
+    stop = done + SETTLE_AFTER_DONE + duration
+    if vectors["time"][-1] < stop:
+        raise MeasurementError(f"record ends at {vectors['time'][-1] * 1e6:.1f} us, the window needs {stop * 1e6:.1f} us")
+    window = up_to(vectors, stop)
+    f0, q = measure.f0_and_q(window["time"], window["v(vinp)"] - window["v(vinn)"],
+                             window["v(voutp)"] - window["v(voutn)"], (50e3, 150e3), duration)
+    print(f"f0_khz = {f0 / 1e3:.4f}")
+    print(f"q = {q:.5f}")
+    print(f"cycles = {cycles}")
+    print(f"code = {code}")
+    print(f"code_pass1 = {code1}")
+    print(f"code_pass2 = {code2}")
+    print(f"replica_window_end_mv_pass1 = {end1:.3f}")
+    print(f"replica_strobe_mv_pass1 = {strobe1:.3f}")
+    print(f"replica_window_end_mv_pass2 = {end2:.3f}")
+    print(f"replica_strobe_mv_pass2 = {strobe2:.3f}")
+
+
+def thd():
+    vectors = measure.read_wrdata(run_dir() / "thd.dat")
+    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    _, done, cycles, vddd = logic_timing(vectors)
+    periods = 2
+    start = vectors["time"][-1] - periods / 10e3
+    if start < done + SETTLE_AFTER_DONE:
+        raise MeasurementError(f"analysis starts {(start - done) * 1e6:.1f} us after done, it needs "
+                               f"{SETTLE_AFTER_DONE * 1e6:.0f} us of settling")
+    value = measure.thd_dbc(vectors["time"], vectors["v(voutp)"] - vectors["v(voutn)"], 10e3, periods)
+    print(f"thd_dbc = {value:.3f}")
+    print(f"code = {final_code(vectors, done + 1e-6, vddd)}")
+
+
+def typ():
+    vectors = measure.read_wrdata(run_dir() / "typ.dat")
+    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    _, done, cycles, vddd = logic_timing(vectors)
+    duration = 100e-6
+    stop = done + SETTLE_AFTER_DONE + duration
+    if vectors["time"][-1] < stop:
+        raise MeasurementError(f"record ends at {vectors['time'][-1] * 1e6:.1f} us, the window needs {stop * 1e6:.1f} us")
+    window = up_to(vectors, stop)
+    source = window["v(vinp)"] - window["v(vinn)"]
+    response = window["v(voutp)"] - window["v(voutn)"]
+    gain = measure.tone_gain_db(window["time"], source, response, 10e3, duration)
+    f0, q = measure.f0_and_q(window["time"], source, response, (50e3, 150e3), duration)
+    inside = window["time"] >= stop - duration
+    supply = -(window["i(vsa)"] + window["i(vsd)"])
+    idd = float(np.trapezoid(supply[inside], window["time"][inside]) / duration)
+    print(f"gain_db = {gain:.4f}")
+    print(f"idd_ma = {idd * 1e3:.4f}")
+    print(f"idda_ma = {-float(np.mean(window['i(vsa)'][inside])) * 1e3:.4f}")
+    print(f"iddd_ma = {-float(np.mean(window['i(vsd)'][inside])) * 1e3:.4f}")
+    print(f"f0_khz = {f0 / 1e3:.4f}")
+    print(f"q = {q:.5f}")
+    print(f"code = {final_code(vectors, done + 1e-6, vddd)}")
+
+
+def startup():
+    vectors = measure.read_wrdata(run_dir() / "startup.dat")
+    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    time = vectors["time"]
+    supplies_up = max(crossings(time, vectors[name], 0.99 * float(np.max(vectors[name])))[0]
+                      for name in ("v(vdda)", "v(vddd)"))
+    outputs = [name for name in vectors if name not in ("time", "v(vdda)", "v(vddd)")]
+    settle = {name: measure.settle_time(time, vectors[name], supplies_up, 10e-3) for name in outputs}
+    slowest = max(settle, key=settle.get)
+    print(f"settle_us = {settle[slowest] * 1e6:.3f}")
+    print(f"slowest_node = {outputs.index(slowest)}")
+
+
+def noise():
+    folder = run_dir()
+    log = (folder / "run.log").read_text()
+    found = {}
+    for name in ("triode_psd", "triode_ohm", "trim_code"):
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise MeasurementError(f"run.log has no line '{name} = number'")
+        found[name] = float(match.group(1))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if math.isnan(temperature):
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    thermal = 4 * BOLTZMANN * (273.15 + temperature) * found["triode_ohm"]
+    ratio = found["triode_psd"] / thermal
+
+    vectors = measure.read_wrdata(folder / "noise.dat")
+    frequency = next(iter(vectors.values()))
+    # the deck sets sqrnoise, so the spectrum is already a power density and may dip below zero
+    raw_power = measure.column(vectors, "onoise_spectrum", "noise.dat")
+
+    # the kit's triode units read ratio times 4kT gds: add what is missing, node by node
+    unit_conductance = 1.0 / found["triode_ohm"]
+    missing = (1.0 - ratio) * 4 * BOLTZMANN * (273.15 + temperature) * unit_conductance
+    added = np.zeros_like(raw_power)
+    for name, units in (("z_r1p", 2), ("z_r1n", 2), ("z_r2p", 1), ("z_r2n", 1)):
+        transfer = measure.read_wrdata(folder / f"{name}.dat")
+        transfer_frequency = next(iter(transfer.values()))
+        gain = np.abs(list(transfer.values())[1])
+        added += units * missing * np.interp(frequency, transfer_frequency, gain) ** 2
+    corrected = raw_power + added
+    if np.any(corrected < 0):
+        raise MeasurementError("the corrected noise power is negative somewhere in the band")
+
+    print(f"vn_uv = {measure.integrated_noise_uv(frequency, np.sqrt(corrected)):.3f}")
+    print(f"vn_kit_uv = {measure.integrated_noise_uv(frequency, np.sqrt(np.abs(raw_power))):.3f}")
+    print(f"triode_noise_ratio = {ratio:.4f}")
+
+
+BENCHES = {"calib": calib, "thd": thd, "typ": typ, "startup": startup, "noise": noise}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except MeasurementError as error:
+        sys.exit(f"post {sys.argv[1]}: {error}")

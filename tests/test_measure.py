@@ -1,0 +1,301 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ovarc import measure
+from ovarc.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+def uneven_time(stop, mean_step, seed=1):
+    # steps between 0.5 and 1.5 times the mean, as an adaptive transient writes them
+    rng = np.random.default_rng(seed)
+    steps = mean_step * rng.uniform(0.5, 1.5, int(1.2 * stop / mean_step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def tone(time, frequency, harmonics=None, offset=0.0):
+    value = offset + 0.5 * np.sin(2 * np.pi * frequency * time + 0.3)
+    for order, share in (harmonics or {}).items():
+        value += 0.5 * share * np.sin(2 * np.pi * order * frequency * time + 0.7 * order)
+    return value
+
+
+def lowpass(frequency, f0, q):
+    x = frequency / f0
+    return 1.0 / (1.0 - x * x + 1j * x / q)
+
+
+def two_tone_record(f0, q, frequencies=(50e3, 150e3), stop=60e-6, offset=1.0):
+    time = uneven_time(stop, 10e-9, seed=3)
+    source = np.full_like(time, offset)
+    response = np.full_like(time, offset)
+    for frequency, amplitude in zip(frequencies, (0.2, 0.15)):
+        gain = lowpass(frequency, f0, q)
+        phase = 2 * np.pi * frequency * time
+        source += amplitude * np.sin(phase)
+        response += amplitude * abs(gain) * np.sin(phase + np.angle(gain))
+    return time, source, response
+
+
+# THD
+
+def test_third_harmonic_of_one_percent_is_minus_40():
+    time = uneven_time(300e-6, 100e-9)
+    value = tone(time, 10e3, {3: 0.01}, offset=1.0)
+    assert measure.thd_dbc(time, value, 10e3, 2) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_second_and_third_of_half_percent_are_minus_43():
+    time = uneven_time(300e-6, 100e-9)
+    value = tone(time, 10e3, {2: 0.005, 3: 0.005})
+    assert measure.thd_dbc(time, value, 10e3, 2) == pytest.approx(-43.0, abs=0.1)
+
+
+def test_ninth_harmonic_counts_and_tenth_does_not():
+    time = uneven_time(300e-6, 50e-9)
+    ninth = tone(time, 10e3, {9: 0.01})
+    tenth = tone(time, 10e3, {10: 0.01})
+    assert measure.thd_dbc(time, ninth, 10e3, 2) == pytest.approx(-40.0, abs=0.1)
+    assert measure.thd_dbc(time, tenth, 10e3, 2) < -70.0
+
+
+def test_thd_of_ngspice_record():
+    vectors = measure.read_wrdata(CASES / "measure_thd_tone.txt")
+    time, value = vectors["time"], vectors["v(tone)"]
+    assert measure.thd_dbc(time, value, 10e3, 2) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_interpolation_floor_at_the_coarsest_step_allowed():
+    time = uneven_time(300e-6, 0.5e-6 / 1.5 * 0.999)
+    assert measure.thd_dbc(time, tone(time, 10e3), 10e3, 2) < -75.0
+
+
+def test_truncated_waveform_fails():
+    vectors = measure.read_wrdata(CASES / "measure_thd_tone.txt")
+    time, value = vectors["time"], vectors["v(tone)"]
+    keep = time < 250e-6
+    with pytest.raises(MeasurementError, match="needs the last 200 us"):
+        measure.thd_dbc(time[keep], value[keep], 10e3, 2)
+
+
+def test_more_periods_than_recorded_fails():
+    vectors = measure.read_wrdata(CASES / "measure_thd_tone.txt")
+    with pytest.raises(MeasurementError, match="long"):
+        measure.thd_dbc(vectors["time"], vectors["v(tone)"], 10e3, 3)
+
+
+def test_record_of_another_tone_fails():
+    vectors = measure.read_wrdata(CASES / "measure_thd_tone.txt")
+    with pytest.raises(MeasurementError, match="not a record of 20000 Hz"):
+        measure.thd_dbc(vectors["time"], vectors["v(tone)"], 20e3, 4)
+
+
+def test_coarse_record_fails():
+    time = np.linspace(0.0, 200e-6, 201)
+    with pytest.raises(MeasurementError, match="too coarse"):
+        measure.thd_dbc(time, tone(time, 10e3, {3: 0.01}), 10e3, 2)
+
+
+def test_fractional_periods_fail():
+    time = uneven_time(300e-6, 100e-9)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.thd_dbc(time, tone(time, 10e3), 10e3, 1.5)
+
+
+# f0 and Q
+
+@pytest.mark.parametrize("f0, q", [(100e3, 0.707), (90e3, 0.6), (105e3, 0.85)])
+def test_f0_and_q_of_an_analytic_biquad(f0, q):
+    time, source, response = two_tone_record(f0, q)
+    found_f0, found_q = measure.f0_and_q(time, source, response, (50e3, 150e3), 20e-6)
+    assert found_f0 == pytest.approx(f0, rel=0.005)
+    assert found_q == pytest.approx(q, rel=0.005)
+
+
+def test_tones_in_either_order_agree():
+    time, source, response = two_tone_record(90e3, 0.6)
+    forward = measure.f0_and_q(time, source, response, (50e3, 150e3), 20e-6)
+    backward = measure.f0_and_q(time, source, response, (150e3, 50e3), 20e-6)
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_one_tone_at_f0_still_gives_q():
+    lags = [math.degrees(-np.angle(lowpass(f, 100e3, 0.707))) for f in (100e3, 150e3)]
+    assert lags[0] == pytest.approx(90.0)
+    f0, q = measure.f0_q_from_phases((100e3, 150e3), lags)
+    assert f0 == pytest.approx(100e3, rel=1e-9)
+    assert q == pytest.approx(0.707, rel=1e-9)
+
+
+def test_swapped_source_and_response_fail():
+    time, source, response = two_tone_record(100e3, 0.707)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.f0_and_q(time, response, source, (50e3, 150e3), 20e-6)
+
+
+def test_f0_and_q_of_ngspice_rlc_record():
+    vectors = measure.read_wrdata(CASES / "measure_biquad_rlc.txt")
+    inductance, capacitance, resistance = 2.5330296e-3, 1e-9, 2250.79
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    q = math.sqrt(inductance / capacitance) / resistance
+    found_f0, found_q = measure.f0_and_q(
+        vectors["time"], vectors["v(source)"], vectors["v(response)"], (50e3, 150e3), 40e-6)
+    assert found_f0 == pytest.approx(f0, rel=0.005)
+    assert found_q == pytest.approx(q, rel=0.005)
+
+
+def test_truncated_two_tone_record_fails():
+    time, source, response = two_tone_record(100e3, 0.707, stop=15e-6)
+    with pytest.raises(MeasurementError, match="needs the last 20 us"):
+        measure.f0_and_q(time, source, response, (50e3, 150e3), 20e-6)
+
+
+def test_window_of_broken_periods_fails():
+    time, source, response = two_tone_record(100e3, 0.707)
+    with pytest.raises(MeasurementError, match="whole number of periods"):
+        measure.f0_and_q(time, source, response, (50e3, 150e3), 15e-6)
+
+
+# integrated noise
+
+def test_white_noise_integrates_to_its_density_times_root_bandwidth():
+    frequency = np.logspace(1, 7, 121)
+    density = np.full_like(frequency, 100e-9)
+    expected = 100e-9 * math.sqrt(1e6 - 100) * 1e6
+    assert measure.integrated_noise_uv(frequency, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_band_edges_between_points_are_interpolated():
+    # power density rising linearly in frequency, which trapezoids integrate exactly
+    frequency = np.array([37.0, 450.0, 9e3, 2e5, 3e6])
+    slope = 1e-20
+    density = np.sqrt(slope * frequency)
+    expected = math.sqrt(slope * (1e6 ** 2 - 100.0 ** 2) / 2) * 1e6
+    assert measure.integrated_noise_uv(frequency, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_noise_on_ten_points_a_decade():
+    frequency = np.logspace(1, 7, 61)
+    density = np.sqrt(1e-12 / frequency)
+    expected = math.sqrt(1e-12 * math.log(1e6 / 100)) * 1e6
+    assert measure.integrated_noise_uv(frequency, density) == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_of_ngspice_rc_record():
+    vectors = measure.read_wrdata(CASES / "measure_noise_rc.txt")
+    resistance, capacitance, kelvin = 5e3, 1.5915e-9, 300.15
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    power = 4 * BOLTZMANN * kelvin * resistance * corner * (
+        math.atan(1e6 / corner) - math.atan(100 / corner))
+    found = measure.integrated_noise_uv(vectors["frequency"], vectors["onoise_spectrum"])
+    assert found == pytest.approx(math.sqrt(power) * 1e6, rel=0.002)
+
+
+def test_noise_record_short_of_the_band_fails():
+    frequency = np.logspace(3, 7, 41)
+    with pytest.raises(MeasurementError, match="not the band"):
+        measure.integrated_noise_uv(frequency, np.full_like(frequency, 1e-8))
+
+
+def test_negative_or_nan_density_fails():
+    frequency = np.logspace(1, 7, 61)
+    density = np.full_like(frequency, 1e-8)
+    density[30] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        measure.integrated_noise_uv(frequency, density)
+
+
+# wrdata reader
+
+def test_reader_returns_scale_first_and_named_vectors():
+    vectors = measure.read_wrdata(CASES / "measure_biquad_rlc.txt")
+    assert list(vectors) == ["time", "v(source)", "v(response)"]
+    assert len(vectors["time"]) == len(vectors["v(response)"]) > 1000
+
+
+def test_reader_joins_complex_columns():
+    vectors = measure.read_wrdata(CASES / "measure_ac_divider.txt")
+    assert list(vectors) == ["frequency", "v(out)"]
+    assert vectors["v(out)"][1] == pytest.approx(0.5 - 0.5j, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("measure_missing.txt", "no such file"),
+    ("measure_empty.txt", "empty file"),
+    ("measure_garbled.txt", "line 4: not a number"),
+    ("measure_short_row.txt", "line 3: 2 columns, the header names 3"),
+    ("measure_no_header.txt", "no header"),
+])
+def test_reader_fails_clearly(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_wrdata(CASES / name)
+
+
+# command line
+
+def test_command_line_prints_figures(capsys):
+    assert measure.main(["thd", str(CASES / "measure_thd_tone.txt"), "--column", "v(tone)",
+                         "--frequency", "10e3", "--periods", "2"]) == 0
+    assert measure.main(["f0q", str(CASES / "measure_biquad_rlc.txt"), "--source", "v(source)",
+                         "--response", "v(response)", "--frequencies", "50e3", "150e3",
+                         "--duration", "40e-6"]) == 0
+    assert measure.main(["noise", str(CASES / "measure_noise_rc.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["thd_dbc"]) == pytest.approx(-40.0, abs=0.1)
+    assert float(printed["f0_khz"]) == pytest.approx(100.0, rel=0.005)
+    assert float(printed["q"]) == pytest.approx(0.7071, rel=0.005)
+    assert float(printed["vn_uv"]) == pytest.approx(1.6, rel=0.01)
+
+
+def test_command_line_fails_on_a_missing_file(capsys):
+    assert measure.main(["noise", str(CASES / "measure_missing.txt")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_differential_signal_from_a_file():
+    time, difference = measure.load_signal(CASES / "measure_biquad_rlc.txt", "v(source)",
+                                           minus="v(response)")
+    vectors = measure.read_wrdata(CASES / "measure_biquad_rlc.txt")
+    assert np.array_equal(time, vectors["time"])
+    assert np.allclose(difference, vectors["v(source)"] - vectors["v(response)"])
+    with pytest.raises(MeasurementError, match="no vector v\\(out\\)"):
+        measure.load_signal(CASES / "measure_biquad_rlc.txt", "v(out)")
+
+
+# passband gain and settling
+
+def test_tone_gain_reads_a_known_attenuation_beside_another_tone():
+    time = np.linspace(0, 100e-6, 20001)
+    source = np.sin(2 * np.pi * 10e3 * time) + 0.5 * np.sin(2 * np.pi * 50e3 * time)
+    response = 0.5 * np.sin(2 * np.pi * 10e3 * time - 0.3) + 0.9 * np.sin(2 * np.pi * 50e3 * time)
+    assert measure.tone_gain_db(time, source, response, 10e3, 100e-6) == pytest.approx(-6.0206, abs=1e-3)
+    assert measure.tone_gain_db(time, response, source, 10e3, 100e-6) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_tone_gain_refuses_a_window_of_partial_periods():
+    time = np.linspace(0, 100e-6, 20001)
+    tone = np.sin(2 * np.pi * 10e3 * time)
+    with pytest.raises(measure.MeasurementError, match="whole number of periods"):
+        measure.tone_gain_db(time, tone, tone, 10e3, 75e-6)
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 60e-6, 60001)
+    value = 1.0 - np.exp(-time / 2e-6)
+    # within 10 mV of 1.0 once exp(-t/tau) < 0.01, at t = tau ln 100
+    assert measure.settle_time(time, value, 0.0, 0.01) == pytest.approx(2e-6 * np.log(100), rel=1e-3)
+    assert measure.settle_time(time, value, 5e-6, 0.01) == pytest.approx(2e-6 * np.log(100) - 5e-6, rel=1e-2)
+
+
+def test_settle_time_refuses_a_record_still_moving():
+    time = np.linspace(0, 60e-6, 6001)
+    ramp = time / 60e-6
+    with pytest.raises(measure.MeasurementError, match="still moving"):
+        measure.settle_time(time, ramp, 0.0, 0.01)

@@ -1,0 +1,36 @@
+# OVARC datasheet
+
+OVARC is a second-order Butterworth anti-aliasing low-pass filter (f0 100 kHz, Q 0.707) for the ADC input of a
+mixed-signal microcontroller on SKY130. It tunes its own corner at power-up against the 1 MHz clock and then
+holds its code until the next reset.
+
+## Pins
+
+| Pin | Type | Direction | Range | Meaning |
+|---|---|---|---|---|
+| vdda | supply | in | 3.0 to 3.6 V | analog supply (g5v0d10v5 devices) |
+| vddd | supply | in | 1.62 to 1.98 V | logic supply (sky130_fd_sc_hd) |
+| vss | supply | in | 0 V | ground |
+| vinp, vinn | analog | in | vcm +/- 0.25 V | 1 Vpp differential input |
+| voutp, voutn | analog | out | vcm +/- 0.25 V | low-pass output, 0.5 pF load each |
+| vcm | analog | in | 1.0 V | common mode, must not lead vdda at power-up (the triode p-wells sit on it) |
+| vrefp, vrefn | analog | in | vcm +/- 0.4 V | calibration reference, 0.8 V differential, 5 uA load |
+| iref | analog | in | 10 uA | bias reference current into the pin |
+| clk | digital | in | 1 MHz | calibration clock |
+| rst_n | digital | in | vddd | asynchronous reset, active low; its release starts calibration |
+| code[4:0] | digital | out | vddd | tuning code, 10000 before calibration |
+| done | digital | out | vddd | calibration finished |
+
+## Default conditions
+
+Typical figures are at tt, VDDA 3.3 V, VDDD 1.8 V, 27 C, vcm 1.0 V, 0.5 pF on each output. The corners are tt,
+ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 85 C, res and cap high) and ff_cold (3.6 V, -40 C, res
+and cap low), with VDDD at 1.8, 1.62, 1.62 and 1.98 V.
+
+## Operation
+
+After reset release the logic waits for `ready` from the supply detector (VDDA above about 2.9 V) and 24 more
+cycles, then runs two chopped 5-bit searches of four cycles a bit and keeps the mean of the two codes rounded
+up. `done` rises 66 cycles after reset release when VDDA is already up. One code step moves f0 by about 3.5 %.
+
+RESULTS

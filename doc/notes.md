@@ -1,0 +1,96 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs
+named in the entry.
+
+## Triode resistor pairs
+
+**R1 to R2 ratio off by about 6 %.** The first R1 device was one W 2 um, L 14 um device against the R2 unit of
+W 1 um. The narrow-width effect made R1 about 6 % less than half of R2, which moved f0 against the replica
+(a plain ngspice AC run of the biquad with behavioural DDOFA stand-ins read the -90 degree point at 104.3 kHz
+where 101 kHz was expected). R1 is now two R2 units in parallel on each side, so the ratio is set by the count.
+
+**Deep n-well diode on a floating node.** The pairs' deep n-well to substrate junction was first drawn to a
+`vss` that was not a port of the subcircuit, and the operating point failed with a singular matrix. The pairs
+now have a `vss` port.
+
+**The kit's parasitic well diodes stall the transient.** With `diode_pw2dn` between the p-well (on vcm) and
+the deep n-well (on vdda), and vcm fed through the bench's 50 Ohm, a 1 us whole-circuit transient did not end
+in 100 s; with the diodes removed it took 4 s. The wells are now modelled by their junction capacitance,
+written as estimates beside the wire loads in `rpair` and `tune`. The same runs showed a real hazard: the
+p-wells forward-bias into the deep n-well whenever vcm leads vdda at power-up, so the benches bring vcm and
+the references up with the supply, and the datasheet asks the same of the system.
+
+## DDOFA and bias
+
+**Latch from cut-off cascodes.** With the folded cascodes cut off, the gain-stage outputs floated to vdda,
+starved the output tail, both outputs sank current and the r node fell, which raised the quad current further.
+0.5 uA keep-alive sinks on both gain-stage outputs hold the stage out of that state.
+
+**The fold could not follow the quad's common-mode current.** A replica with its gates on vcm cannot track the
+quad's common-mode current, which moves by 25 to 40 uA for a 0.3 V swing on a pin. A one-eighth replica on the
+same pins now feeds the source of the sink diode, and the sinks sit near weak inversion.
+
+**Replica drains in triode.** The sink diode's body effect pushed the replica drains into triode. The diode and
+the sinks moved into an isolated p-well, with the replica current injected at the diode's source.
+
+**Latch at ss_cold.** The CMFB reference made from two NMOS diodes rose to 1.92 V at ss_cold. The reference is
+now set 0.6 V above the cascode-bias node, so it tracks the folding nodes.
+
+**Loads out of headroom at ff_cold.** The PMOS cascode bias sat too high. An 800 mV drop in that bias branch
+restored the loads' headroom.
+
+**Systematic offset from unequal quad devices.** Shrinking the v4 devices to help the r-node pole gave 26 mV of
+systematic offset, so all eight quad devices are equal again.
+
+**Output offset current.** The tail and output-sink mirrors had different lengths. Every mirror now has the same
+length and current density.
+
+**55 degrees only at 0.93 MHz.** The r2 node pole (about 200 fF of gates on 281 kOhm) limited the crossing. A
+50 kOhm series resistor with the 1.5 pF compensation capacitor adds a zero near 2 MHz.
+
+**A third tail leg latched.** A leg meant to cancel the tail noise latched the stage and was removed.
+
+**The replica integrated a quarter of its swing.** In the first whole-circuit run the 0.2 V step at the replica
+inputs drove the quad's differential current past the folding branches, the gain stage collapsed and the
+replica moved 0.13 V instead of 0.50 V, so every decision read "too low" and the code ended at 31 (f0 153 kHz,
+Q 28, `calib` at tt). The folding branches and the output stage were resized until the replica swing came out
+at 0.53 V differential at code 16 (plain ngspice run of the replica with bench phases).
+
+## Calibration
+
+**f0 landed 4.2 % low.** With Crep at 2.80 pF the replica settled on code 15 and the filter read 95.8 kHz,
+Q 0.763 (`calib` at tt). The filter's excess phase and node capacitance are not in the replica, so Crep went
+up 4 % to 2.92 pF, which moves the crossing by about one code.
+
+## Comparator and level shifters
+
+**Comparator offset from the latch load.** The first StrongARM had 11.7 mV offset with no mismatch because the
+NOR latch loaded the two regeneration nodes unequally, depending on its stored state, so the last decision was
+favoured. Two-inverter buffers now sit between the regeneration nodes and the latch (0.006 mV without
+mismatch, `tb/comparator.sp` at tt).
+
+**ready rose during the VDDA ramp.** With every device off below threshold, the detector's nodes followed their
+coupling to VDDA, and ready reached 0.6 to 0.75 V at VDDA near 0.9 V. A 32 fF MIM ties the inner node to VDDA
+and another ties ready to vss, and a PMOS gated by ready holds the inner node up (`tb/detect.sp`: ready below
+43 mV before the trip).
+
+**Up-shifter skew.** The first `ls_up` had up to 0.44 ns between rise and fall, because the cross-coupled PMOS
+pulled up slower than the NMOS pulled down. The cross-coupled PMOS went from W 1 um to W 2 um (0.20 ns or less
+at every corner and supply crossing, `tb/ls.sp`).
+
+## Calibration logic and its benches
+
+**Icarus and SystemVerilog.** Icarus 13 refuses `automatic` variables inside `always` blocks and ignores
+`unique case`. The variables moved to module scope and the case statements are plain.
+
+**vlnggen arguments.** ngspice took `--top-module` as its own option, and vlnggen names its library after the
+first `.v` argument and exits 0 when Verilator fails. The build calls `ngspice -- vlnggen`, links the wrapper in
+as a `.v` file with `-sv`, and tests that the library exists.
+
+**The first logic bench was too lenient.** It let a 23-cycle start-up wait pass, and its edge counter missed a
+reset pulse between clock edges. It now checks exactly 26 edges from reset release to the first precharge and
+resets its counter on the falling edge of `rst_n`.
+
+**ngspice control language.** Inside `.control`, `>` in a `let` or `if` is an output redirect, so comparisons
+use `gt`. `{vdd}` is not expanded there either, so benches read levels from the supply nodes.
