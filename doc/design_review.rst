@@ -19,30 +19,35 @@ case. Figures are from schematic runs; the run is named in the last column.
      - serious
      - The shift is in the sources. All eight gates sit on the inputs, M5 to M8 on vddq, M1 to M4 on vdds,
        0.3 to 0.4 V lower.
-     - ``tb/ddofa_dc.sp`` (port A over vcm +/- 0.3 V at ss_cold, 3.0 V), and the THD and loop rows at ss_cold.
+     - ``tb/ddofa_dc.sp`` at ss_cold, 3.0 V: every quad device conducts over vcm +/- 0.3 V, but port A is off by
+       73 mV at the ends of that range and 21 mV at +/- 0.25 V. The THD row misses at ss_cold (-39.8 dBc).
    * - R2
      - With the triode bodies on vss the gate needs 2.92 to 3.0 V at ss_hot, above the top tap.
      - serious
      - Triode pairs and the string diode in an isolated p-well on vcm over deep n-well. vg spans about 2.10 to
        2.68 V over the codes.
-     - The calib row at ss_hot (final code printed), and the crossing run at ss_hot with res low.
+     - The calib row at ss_hot: final code 26 of 31 (f0 94.17 kHz, unmet for excess phase, not for range).
+       The crossing run at ss_hot with res low (``make crossings``): code 30 of 31 in both passes, so the
+       range still holds, but f0 reads 88.97 kHz with Q 1.34, listed as unmet in the pending list.
    * - R3
      - The string's span follows the poly sheet resistance (15 % short at res low).
      - moderate
-     - The string is graded for 3.5 % a code and centred so that the four corners need codes 6 to 25
-       (``tools/gen_tune.py``, code sweep of ``tune`` at each corner).
-     - The crossing run at ss_hot with res low.
+     - The string is graded for 3.5 % a code and centred on the typical corner (``tools/gen_tune.py``). The
+       calibrated codes are 16, 13, 26 and 4 at tt, ss_cold, ss_hot and ff_cold.
+     - The crossing run at ss_hot with res low (code 30, see R2).
    * - R4
      - Calibration starts while VDDA still ramps, and ends at 00000 or 11111 with done high.
      - serious
      - The SAR waits for ``ready`` and then 24 cycles.
      - ``tb/ovarc_cal_tb.sv`` (late ready, reset in the middle), and the whole-circuit run with VDDA ramping
-       after reset release.
+       over 100 us after reset release (``make crossings``): ready rose at VDDA 2.906 V, calibration ended
+       on code 16 in both passes, 157 cycles after reset release, f0 98.80 kHz, Q 0.765.
    * - R5
      - A strobe on the edge that ends the window reads the replica 3 to 8 % short.
      - serious
      - A settle cycle between integrate and compare.
-     - The calib bench prints the replica output at the window end and at the strobe.
+     - The calib bench prints the replica output at the window end and at the strobe. At tt the settle cycle
+       moves it by 14 mV, at ss_hot by 52 mV.
    * - R6
      - The SAR truncates, so quantisation is 0 to -3.6 % and the budget sums to 6.3 %.
      - serious
@@ -78,7 +83,7 @@ case. Figures are from schematic runs; the run is named in the last column.
        (about 220 uV against 150 uV).
      - serious
      - Regulated quad rails (vddq for about 0.7 V overdrive at vcm), degenerated folding sinks.
-     - The noise row at every corner.
+     - The noise row: 102.8 to 155.2 uV over the corners, unmet at ss_hot, so the case stays open.
    * - C2
      - Rounding the mean of two half-step-rounded codes can err by a full step.
      - serious
@@ -90,10 +95,12 @@ case. Figures are from schematic runs; the run is named in the last column.
      - serious
      - The diode overdrive carries most of the mobility spread, and the string is centred so that every
        corner's code lies at least five codes from either end.
-     - The code sweep of ``tune`` (codes 6 to 25 at the four corners); f0 mismatch samples at ff_cold and
-       ss_hot are not run yet.
+     - Calibrated codes 4 to 26 over the corners. The case stays open: two of five tt mismatch samples clip
+       at codes 0 and 31 in one pass, and f0 mismatch samples at ff_cold and ss_hot are not run yet.
    * - C4
      - Nothing generates ``ready``, so a slow VDDA ramp is calibrated below the supply range.
      - serious
      - A supply detector compares divided VDDA with vcm and asserts ``ready`` above about 2.9 V.
-     - ``tb/detect.sp`` (threshold 2.896 to 2.899 V at the corners), and the whole-circuit run with a 1 ms ramp.
+     - ``tb/detect.sp`` (threshold 2.896 to 2.899 V at the corners, 1 ms ramp, detector alone), and the
+       whole-circuit run with a 100 us VDDA ramp (R4). A 1 ms whole-circuit ramp is not run: it is about 50
+       minutes of simulation.

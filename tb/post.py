@@ -84,14 +84,24 @@ def final_code(vectors, at, vddd):
     return sum(int(sample(time, vectors[name], at) > vddd / 2) << (4 - k) for k, name in enumerate(CODE_BITS))
 
 
+def load_record(name):
+    """A run's wrdata record, with its scale under the name time."""
+    vectors = measure.read_wrdata(run_dir() / name)
+    return {"time" if i == 0 else key: value for i, (key, value) in enumerate(vectors.items())}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 def up_to(vectors, stop):
     keep = vectors["time"] <= stop
     return {name: value[keep] for name, value in vectors.items()}
 
 
 def calib():
-    vectors = measure.read_wrdata(run_dir() / "calib.dat")
-    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    vectors = load_record("calib.dat")
     release, done, cycles, vddd = logic_timing(vectors)
     (code1, code2), ((end1, strobe1), (end2, strobe2)) = pass_codes(vectors, vddd)
     code = final_code(vectors, done + 1e-6, vddd)
@@ -103,21 +113,14 @@ def calib():
     window = up_to(vectors, stop)
     f0, q = measure.f0_and_q(window["time"], window["v(vinp)"] - window["v(vinn)"],
                              window["v(voutp)"] - window["v(voutn)"], (50e3, 150e3), duration)
-    print(f"f0_khz = {f0 / 1e3:.4f}")
-    print(f"q = {q:.5f}")
-    print(f"cycles = {cycles}")
-    print(f"code = {code}")
-    print(f"code_pass1 = {code1}")
-    print(f"code_pass2 = {code2}")
-    print(f"replica_window_end_mv_pass1 = {end1:.3f}")
-    print(f"replica_strobe_mv_pass1 = {strobe1:.3f}")
-    print(f"replica_window_end_mv_pass2 = {end2:.3f}")
-    print(f"replica_strobe_mv_pass2 = {strobe2:.3f}")
+    show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "cycles": cycles, "code": code,
+          "code_pass1": code1, "code_pass2": code2,
+          "replica_window_end_mv_pass1": f"{end1:.3f}", "replica_strobe_mv_pass1": f"{strobe1:.3f}",
+          "replica_window_end_mv_pass2": f"{end2:.3f}", "replica_strobe_mv_pass2": f"{strobe2:.3f}"})
 
 
 def thd():
-    vectors = measure.read_wrdata(run_dir() / "thd.dat")
-    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    vectors = load_record("thd.dat")
     _, done, cycles, vddd = logic_timing(vectors)
     periods = 2
     start = vectors["time"][-1] - periods / 10e3
@@ -130,8 +133,7 @@ def thd():
 
 
 def typ():
-    vectors = measure.read_wrdata(run_dir() / "typ.dat")
-    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    vectors = load_record("typ.dat")
     _, done, cycles, vddd = logic_timing(vectors)
     duration = 100e-6
     stop = done + SETTLE_AFTER_DONE + duration
@@ -145,18 +147,14 @@ def typ():
     inside = window["time"] >= stop - duration
     supply = -(window["i(vsa)"] + window["i(vsd)"])
     idd = float(np.trapezoid(supply[inside], window["time"][inside]) / duration)
-    print(f"gain_db = {gain:.4f}")
-    print(f"idd_ma = {idd * 1e3:.4f}")
-    print(f"idda_ma = {-float(np.mean(window['i(vsa)'][inside])) * 1e3:.4f}")
-    print(f"iddd_ma = {-float(np.mean(window['i(vsd)'][inside])) * 1e3:.4f}")
-    print(f"f0_khz = {f0 / 1e3:.4f}")
-    print(f"q = {q:.5f}")
-    print(f"code = {final_code(vectors, done + 1e-6, vddd)}")
+    show({"gain_db": f"{gain:.4f}", "idd_ma": f"{idd * 1e3:.4f}",
+          "idda_ma": f"{-float(np.mean(window['i(vsa)'][inside])) * 1e3:.4f}",
+          "iddd_ma": f"{-float(np.mean(window['i(vsd)'][inside])) * 1e3:.4f}",
+          "f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "code": final_code(vectors, done + 1e-6, vddd)})
 
 
 def startup():
-    vectors = measure.read_wrdata(run_dir() / "startup.dat")
-    vectors = {"time" if i == 0 else name: value for i, (name, value) in enumerate(vectors.items())}
+    vectors = load_record("startup.dat")
     time = vectors["time"]
     supplies_up = max(crossings(time, vectors[name], 0.99 * float(np.max(vectors[name])))[0]
                       for name in ("v(vdda)", "v(vddd)"))

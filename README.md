@@ -19,7 +19,35 @@ gate voltage of every triode resistor through a 5-bit res_high_po string.
  supply detector (VDDA above 2.9 V) -> down-shifter -> ready
 ```
 
-RESULTS_TABLE
+## Results
+
+Figures from the schematic (no layout is drawn yet), from `signoff run signoff/ovarc.toml` on the commit that
+added them (signoff's `spec/table.md`), with the noise row from `signoff sim signoff/ovarc.toml noise` after the
+noise bench was mended. Worst is the worst corner or sample; mismatch rows are five fixed-seed samples at tt.
+
+| Row | Limit | Worst | Where | Range over the runs | Status |
+|---|---|---|---|---|---|
+| f0 after calibration (kHz) | 95 to 105 | 94.17 | ss_hot | 94.17 to 104.91 | missed |
+| f0 after calibration, mismatch (kHz) | 95 to 105 | 108.43 | tt sample 4 | 93.82 to 108.43 | missed |
+| Q after calibration | 0.6 to 0.85 | 0.868 | ss_hot | 0.704 to 0.868 | missed |
+| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -36.12 | ff_cold | -54.90 to -36.12 | missed |
+| THD, mismatch (dBc) | at most -40 | -22.67 | tt sample 3 | -52.70 to -22.67 | missed |
+| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 155.2 | ss_hot | 102.8 to 155.2 | missed |
+| DDOFA loop phase margin (deg) | at least 55 | 63.5 | ff_cold | 63.5 to 81.4 | met |
+| CMFB phase margin (deg) | at least 55 | 103.1 | ff_cold | 103.1 to 138.4 | met |
+| Calibration cycles | at most 80 | 66 | tt | 66 | met |
+| Supply current at tt (mA) | at most 1.4 | 1.045 | tt | 1.045 | met |
+| Passband gain at 10 kHz, tt (dB) | -0.5 to 0.5 | 0.002 | tt | 0.002 | met |
+| Comparator offset sigma (mV) | at most 3 | 2.31 | tt, 30 samples | 2.31 | met |
+| Start-up settling (us) | at most 20 | 20.19 | ss_hot | 14.55 to 20.19 | missed |
+| SAR bench failures, reset unknowns | 0 | 0, 0 | RTL | 0 | met |
+| Model THD agreement, OpenROAD flow | | | | | not built yet |
+
+At tt the calibration settles on code 16 in both passes and the filter reads f0 98.80 kHz with Q 0.765
+(`calib` bench). Every unmet row stands in `signoff/pending` with its best figure and reason, so the run ends
+SIGNOFF OPEN.
+
+![Calibration at tt](doc/calib_tt.png)
 
 ## Getting started
 
@@ -37,6 +65,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 judges every locked row of `signoff/ovarc.limits.toml` with the project's benches. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
+
+## CI
+
+`.ci/run` installs what the checks use, builds the d_cosim library, runs `make check` and prints the pending
+list and its own run time. The whole-circuit benches dominate: the sign-off run took 32.5 minutes on 8 cores
+(244 CPU minutes, mostly the nine THD and nine calibration transients), so on a 2-core machine it would need
+about two hours, beyond CI's limit. Shortening the THD run is listed with the other open work.
 
 ## Layout of the repository
 

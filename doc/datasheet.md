@@ -33,4 +33,33 @@ After reset release the logic waits for `ready` from the supply detector (VDDA a
 cycles, then runs two chopped 5-bit searches of four cycles a bit and keeps the mean of the two codes rounded
 up. `done` rises 66 cycles after reset release when VDDA is already up. One code step moves f0 by about 3.5 %.
 
-RESULTS
+## Results
+
+Schematic figures from `signoff run signoff/ovarc.toml` (the noise row from `signoff sim ... noise`). The full
+table is in the README.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| final code | 16 | 13 | 26 | 4 |
+| f0 after calibration (kHz) | 98.80 | 104.91 | 94.17 | 100.22 |
+| Q after calibration | 0.765 | 0.749 | 0.868 | 0.704 |
+| THD, 1 Vpp at 10 kHz (dBc) | -54.9 | -39.8 | -52.7 | -36.1 |
+| output noise, 100 Hz to 1 MHz (uV rms) | 142.7 | 102.8 | 155.2 | 128.1 |
+| worst DDOFA loop phase margin (deg) | 73.8 | 71.6 | 81.4 | 63.5 |
+| start-up settling (us) | 16.27 | 18.17 | 20.19 | 14.55 |
+
+Supply current at tt is 1.045 mA (VDDA 1.045 mA, VDDD below 1 uA with the logic frozen), and the passband gain
+at 10 kHz is +0.002 dB (`typ` bench). The comparator's offset sigma is 2.31 mV over 30 samples.
+
+The noise figure adds, node by node, what the kit's triode model leaves out: a lone triode unit at VDS = 0
+reads 0.77 to 0.82 of 4kT gds in `.noise`, and the bench scales the missing part through each resistor node's
+transfer to the output. ngspice has no periodic noise analysis, so the figure is the filter's noise at its
+calibrated operating point, with the replica and comparator idle.
+
+The uncalibrated f0 (reset code 10000) and the untrimmed output offset are not measured yet.
+
+## Power-up
+
+vcm must not lead vdda at power-up, because the triode resistors' isolated p-wells sit on vcm over deep n-wells on
+vdda and would forward-bias. Calibration starts once VDDA is above about 2.9 V (supply detector, 2.896 to
+2.899 V over the corners in `tb/detect.sp`).
