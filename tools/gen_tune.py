@@ -83,7 +83,7 @@ def main():
         print(line)
     print()
     print("* vg decoupling, 1 pF keeps the settling through the tree near 0.1 us")
-    print("xdec vg vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3")
+    print("xdec vg vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, filters string and tree noise on vg")
     print("cwvg vg vss 20f ; wire-load estimate, vg runs to every pair")
     print("cwtop top vss 5f ; wire-load estimate")
     print()

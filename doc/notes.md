@@ -63,6 +63,25 @@ at 0.53 V differential at code 16 (plain ngspice run of the replica with bench p
 Q 0.763 (`calib` at tt). The filter's excess phase and node capacitance are not in the replica, so Crep went
 up 4 % to 2.92 pF, which moves the crossing by about one code.
 
+## Testbenches
+
+**The whole circuit had no operating point.** Newton fails on the nested DC loops through the C nodes, and the
+transient fallback crawled. The whole-circuit decks now start from zero (`uic`) and ramp the supplies, vcm and
+the references over 2 us, which is also a real power-up. The noise deck gets its operating point from a 60 us
+`optran` ramp and runs `op` right before `.noise`.
+
+**The noise deck read the wrong plot.** Reading the lone triode unit from `noise1` picked up the filter's own
+100 Hz output noise (ratio 1730 against 4kT gds). A one-point `.noise` sweep leaves no spectrum plot at all, so
+the unit is swept over two points and read from the plot that the sweep just made (ratio 0.77 to 0.82 over the
+corners). `sqrnoise` keeps the kit's triode noise as power, so a negative value would stay visible.
+
+**Hierarchical nodes in `meas`.** `meas ... find v(xdut.crp,xdut.crn)` fails; the difference is formed with
+`let` first.
+
+**CI time.** With reltol 1e-5 and a 50 ns step the THD deck alone took about 15 minutes a run. It now runs at
+reltol 1e-4 and a 100 ns step, within the measurement code's limit of 1/200 of the tone period, and the calib
+window is one 20 us period of both tones. The whole sign-off run still takes 244 CPU minutes.
+
 ## Comparator and level shifters
 
 **Comparator offset from the latch load.** The first StrongARM had 11.7 mV offset with no mismatch because the
