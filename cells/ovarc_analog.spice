@@ -3,17 +3,17 @@
 + code0 code1 code2 code3 code4 pre integ strobe chop cmp ready vdda vddd vss
 
 * bias
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vddq vdds vcm vdda vss bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda vss bias
 
 * filter
-xfilt vinp vinn voutp voutn vg vcm ibn1 ibn2 ibn3 ibn4 vddq vdds vdda vss biquad
+xfilt vinp vinn voutp voutn vg vcm ibn1 ibn2 ibn3 ibn4 vdda vss biquad
 
 * gate voltage
 xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b istr vg vcm vdda vss tune
 
 * replica and its reference taps
 xdiv vrefp vrefn tinp tinn tprep tpren vss refdiv
-xrep tinp tinn tprep tpren intega integb prea preb chopa chopb vg crp crn vcm ibn5 ibn6 vddq vdds vdda vss replica
+xrep tinp tinn tprep tpren intega integb prea preb chopa chopb vg crp crn vcm ibn5 ibn6 vdda vss replica
 
 * comparator
 xcmp crp crn strobea cmpp cmpn vdda vss strongarm

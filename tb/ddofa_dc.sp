@@ -11,37 +11,35 @@ vinsrc ins 0 dc 1.0 ac 1 pwl(0 1.0 40u 1.0 50u 0.7 450u 1.3)
 rina ins ina 1k
 
 * bias block with stand-ins for the detector diode and the top of the tuning string
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vddq vdds vcm vdda 0 bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda 0 bias
 xdet ibdet ibdet 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xstr istr vcm 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
 * DDOFA under test, integrator 2: port A on ina, port B on r2; the C node is held at vcm through an ammeter
-xdut vcm ina vcm r2p r2p ionp vcm ibm vqm vsm vam 0 ddofa
+xdut vcm ina vcm r2p r2p ionp ibm vam 0 ddofa
 vamm vdda vam 0
-vqmm vddq vqm 0
-vsmm vdds vsm 0
 vbmm ibn1 ibm 0
 vionp ionp vcm 0
 xr2 r2p r2n vg vcm vdda 0 rpair_r2
-xdn vcm vcm vcm r2n r2n ionn vcm ibn2 vddq vdds vdda 0 ddofa
+xdn vcm vcm vcm r2n r2n ionn ibn2 vdda 0 ddofa
 vionn ionn vcm 0
 cwr2p r2p 0 4f
 
 * noise copy: the same connection into a noiseless 281 kOhm, so only the DDOFA's own noise is read
-xdnz vcm ina vcm rz rz ionz vcm ibn3 vddq vdds vdda 0 ddofa
+xdnz vcm ina vcm rz rz ionz ibn3 vdda 0 ddofa
 vionz ionz ionzm 0
 hionz ionzm vcm vionz 281k
 rz rz vcm 281k noisy=0
 crz rz 0 100f
 
 * the other three DDOFAs on the rails, quiet
-xq4 vcm vcm vcm r4 r4 i4 vcm ibn4 vddq vdds vdda 0 ddofa
+xq4 vcm vcm vcm r4 r4 i4 ibn4 vdda 0 ddofa
 r4 r4 vcm 281k
 vi4 i4 vcm 0
-xq5 vcm vcm vcm r5 r5 i5 vcm ibn5 vddq vdds vdda 0 ddofa
+xq5 vcm vcm vcm r5 r5 i5 ibn5 vdda 0 ddofa
 r5 r5 vcm 281k
 vi5 i5 vcm 0
-xq6 vcm vcm vcm r6 r6 i6 vcm ibn6 vddq vdds vdda 0 ddofa
+xq6 vcm vcm vcm r6 r6 i6 ibn6 vdda 0 ddofa
 r6 r6 vcm 281k
 vi6 i6 vcm 0
 
@@ -65,7 +63,7 @@ alter vvg dc = vgkeep
 * idle supply current over 30 to 40 us: the DUT's own pins, and the rest taken as the bias block's
 * then port A from vcm - 0.3 V to vcm + 0.3 V in 400 us, slow enough that the loop lag is under 0.1 mV
 tran 50n 450u
-let iddut = i(vamm) + i(vqmm) + i(vsmm) + i(vbmm)
+let iddut = i(vamm) + i(vbmm)
 meas tran ddofa_a avg iddut from=30u to=40u
 meas tran total_a avg i(vdda) from=30u to=40u
 let err = abs((v(r2p) - v(vcm)) - (v(ina) - v(vcm)))*1000

@@ -15,21 +15,21 @@ rrinp rsrc rinp 5k
 rrinn rsrc rinn 5k
 
 * bias block with stand-ins for the detector diode and the top of the tuning string
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vddq vdds vcm vdda 0 bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda 0 bias
 xdet ibdet ibdet 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xstr istr vcm 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
 * biquad + half: probes in series with the port B pins of both integrators
-xd1p outp inp bpp3 r1p4 r1p bpp vcm ibn1 vddq vdds vdda 0 ddofa
+xd1p outp inp bpp3 r1p4 r1p bpp ibn1 vdda 0 ddofa
 vz1a r1p4 r1p dc 0 ac 0
 vz1b bpp3 bpp dc 0 ac 0
-xd2p vcm bpp vcm r2p4 r2p outp vcm ibn2 vddq vdds vdda 0 ddofa
+xd2p vcm bpp vcm r2p4 r2p outp ibn2 vdda 0 ddofa
 vz2 r2p4 r2p dc 0 ac 0
 iz2 0 r2p4 dc 0 ac 0
 
 * biquad - half
-xd1n outn inn bpn r1n r1n bpn vcm ibn3 vddq vdds vdda 0 ddofa
-xd2n vcm bpn vcm r2n r2n outn vcm ibn4 vddq vdds vdda 0 ddofa
+xd1n outn inn bpn r1n r1n bpn ibn3 vdda 0 ddofa
+xd2n vcm bpn vcm r2n r2n outn ibn4 vdda 0 ddofa
 
 * biquad passives, the 0.5 pF output loads and wire loads
 xr1 r1p r1n vg vcm vdda 0 rpair_r1
@@ -46,10 +46,10 @@ cwop outp 0 8f
 cwon outn 0 8f
 
 * replica integrator, window switches stood in by their on resistance
-xdrp vcm rinp vcm rrp4 rrp crp vcm ibn5 vddq vdds vdda 0 ddofa
+xdrp vcm rinp vcm rrp4 rrp crp ibn5 vdda 0 ddofa
 vzr rrp4 rrp dc 0 ac 0
 izr 0 rrp4 dc 0 ac 0
-xdrn vcm rinn vcm rrn rrn crn vcm ibn6 vddq vdds vdda 0 ddofa
+xdrn vcm rinn vcm rrn rrn crn ibn6 vdda 0 ddofa
 xrr rrp rrn vg vcm vdda 0 rpair_r2
 xcrp crp 0 caprep
 xcrn crn 0 caprep
@@ -76,13 +76,13 @@ vrs rs 0 1
 
 * starting point for the operating point
 .nodeset v(inp)=1 v(inn)=1 v(bpp)=1 v(bpn)=1 v(outp)=1 v(outn)=1 v(r1p)=1 v(r1n)=1 v(r2p)=1 v(r2n)=1
-.nodeset v(rrp)=1 v(rrn)=1 v(crp)=1 v(crn)=1 v(vddq)=2.7 v(vdds)=2.3
-.nodeset v(xd1p.a)=1.3 v(xd1p.b)=1.3 v(xd1p.oa)=1.6 v(xd1p.ob)=1.6 v(xd1p.fa)=0.4 v(xd1p.fb)=0.4 v(xd1p.st)=1.6 v(xd1p.cmp)=1.6
-.nodeset v(xd2p.a)=1.3 v(xd2p.b)=1.3 v(xd2p.oa)=1.6 v(xd2p.ob)=1.6 v(xd2p.fa)=0.4 v(xd2p.fb)=0.4 v(xd2p.st)=1.6 v(xd2p.cmp)=1.6
-.nodeset v(xd1n.a)=1.3 v(xd1n.b)=1.3 v(xd1n.oa)=1.6 v(xd1n.ob)=1.6 v(xd1n.fa)=0.4 v(xd1n.fb)=0.4 v(xd1n.st)=1.6 v(xd1n.cmp)=1.6
-.nodeset v(xd2n.a)=1.3 v(xd2n.b)=1.3 v(xd2n.oa)=1.6 v(xd2n.ob)=1.6 v(xd2n.fa)=0.4 v(xd2n.fb)=0.4 v(xd2n.st)=1.6 v(xd2n.cmp)=1.6
-.nodeset v(xdrp.a)=1.3 v(xdrp.b)=1.3 v(xdrp.oa)=1.6 v(xdrp.ob)=1.6 v(xdrp.fa)=0.4 v(xdrp.fb)=0.4 v(xdrp.st)=1.6 v(xdrp.cmp)=1.6
-.nodeset v(xdrn.a)=1.3 v(xdrn.b)=1.3 v(xdrn.oa)=1.6 v(xdrn.ob)=1.6 v(xdrn.fa)=0.4 v(xdrn.fb)=0.4 v(xdrn.st)=1.6 v(xdrn.cmp)=1.6
+.nodeset v(rrp)=1 v(rrn)=1 v(crp)=1 v(crn)=1
+.nodeset v(xd1p.a)=1.0 v(xd1p.b)=1.0 v(xd1p.oa)=1.45 v(xd1p.ob)=1.45 v(xd1p.fa)=0.5 v(xd1p.fb)=0.5 v(xd1p.sp)=1.6 v(xd1p.sn)=0.48 v(xd1p.cmp)=1.3
+.nodeset v(xd2p.a)=1.0 v(xd2p.b)=1.0 v(xd2p.oa)=1.45 v(xd2p.ob)=1.45 v(xd2p.fa)=0.5 v(xd2p.fb)=0.5 v(xd2p.sp)=1.6 v(xd2p.sn)=0.48 v(xd2p.cmp)=1.3
+.nodeset v(xd1n.a)=1.0 v(xd1n.b)=1.0 v(xd1n.oa)=1.45 v(xd1n.ob)=1.45 v(xd1n.fa)=0.5 v(xd1n.fb)=0.5 v(xd1n.sp)=1.6 v(xd1n.sn)=0.48 v(xd1n.cmp)=1.3
+.nodeset v(xd2n.a)=1.0 v(xd2n.b)=1.0 v(xd2n.oa)=1.45 v(xd2n.ob)=1.45 v(xd2n.fa)=0.5 v(xd2n.fb)=0.5 v(xd2n.sp)=1.6 v(xd2n.sn)=0.48 v(xd2n.cmp)=1.3
+.nodeset v(xdrp.a)=1.0 v(xdrp.b)=1.0 v(xdrp.oa)=1.45 v(xdrp.ob)=1.45 v(xdrp.fa)=0.5 v(xdrp.fb)=0.5 v(xdrp.sp)=1.6 v(xdrp.sn)=0.48 v(xdrp.cmp)=1.3
+.nodeset v(xdrn.a)=1.0 v(xdrn.b)=1.0 v(xdrn.oa)=1.45 v(xdrn.ob)=1.45 v(xdrn.fa)=0.5 v(xdrn.fb)=0.5 v(xdrn.sp)=1.6 v(xdrn.sn)=0.48 v(xdrn.cmp)=1.3
 
 .control
 set num_threads=1
