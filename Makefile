@@ -7,7 +7,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise loop startup comparator crossings gmid check test signoff cosim clean
+.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings gmid check test signoff cosim clean
 
 all: cosim
 
@@ -30,6 +30,15 @@ thd: cosim
 
 noise:
 	$(call bench_at_corner,noise)
+
+ac:
+	$(call bench_at_corner,ac)
+
+spread:
+	$(call bench_at_corner,spread)
+
+offset:
+	$(call bench_at_corner,offset)
 
 loop:
 	$(call bench_at_corner,loop)

@@ -225,6 +225,63 @@ def f0_and_q(time, source, response, frequencies, duration):
     return f0_q_from_phases(frequencies, lags)
 
 
+# f0 and Q of a second-order low-pass from an AC record
+
+def ac_f0_and_q(frequency, response):
+    """f0 in Hz at the -90 degree point of a low-pass AC response, and Q as |H(f0)| over the passband gain.
+
+    The passband gain is read at the first point, which must lie a decade or more below f0. Phase
+    and log magnitude are interpolated linearly in log frequency between the two points around
+    the crossing.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if not np.iscomplexobj(response):
+        raise MeasurementError("AC response must be complex (real and imaginary columns)")
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
+        raise MeasurementError("frequency and response differ in length or hold fewer than three points")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency is not positive and increasing through the record")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasurementError("response holds zero, nan or inf")
+
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    if abs(phase[0]) > 10.0:
+        raise MeasurementError(
+            f"phase {phase[0]:.1f} deg at {frequency[0]:g} Hz: not a low-pass passband "
+            "(inverted response, or the record starts too high)")
+    past = np.nonzero(phase <= -90.0)[0]
+    if past.size == 0:
+        raise MeasurementError(
+            f"no -90 degree point up to {frequency[-1]:g} Hz (phase ends at {phase[-1]:.1f} deg)")
+
+    after = int(past[0])
+    before = after - 1
+    fraction = (-90.0 - phase[before]) / (phase[after] - phase[before])
+    log_frequency = np.log(frequency)
+    log_gain = np.log(np.abs(response))
+    f0 = math.exp(log_frequency[before] + fraction * (log_frequency[after] - log_frequency[before]))
+    gain_at_f0 = math.exp(log_gain[before] + fraction * (log_gain[after] - log_gain[before]))
+    if frequency[0] > f0 / 10:
+        raise MeasurementError(
+            f"record starts at {frequency[0]:g} Hz, the passband gain needs a point a decade below "
+            f"f0 = {f0:g} Hz")
+    return f0, gain_at_f0 / abs(response[0])
+
+
+def load_ac_response(path, response, source=None):
+    """Frequency and complex response of a wrdata AC record, divided by `source` if given."""
+    vectors = read_wrdata(path)
+    frequency = next(iter(vectors.values()))
+    value = column(vectors, response, path)
+    if source:
+        reference = column(vectors, source, path)
+        if np.any(reference == 0):
+            raise MeasurementError(f"{path}: {source} is zero at some frequency")
+        value = value / reference
+    return frequency, value
+
+
 # passband gain and settling
 
 def tone_gain_db(time, source, response, frequency, duration, points_per_window=4096):
@@ -328,6 +385,11 @@ def main(argv=None):
     f0q.add_argument("--frequencies", type=float, nargs=2, required=True)
     f0q.add_argument("--duration", type=float, required=True)
 
+    ac = commands.add_parser("ac", help="f0 at -90 degrees and Q from an AC record, printed as f0_khz and q")
+    ac.add_argument("file")
+    ac.add_argument("--response", required=True)
+    ac.add_argument("--source", help="divide the response by this vector")
+
     noise = commands.add_parser("noise", help="integrated noise, printed as vn_uv")
     noise.add_argument("file")
     noise.add_argument("--column", default="onoise_spectrum")
@@ -345,6 +407,11 @@ def main(argv=None):
             time, source = load_signal(arguments.file, arguments.source, arguments.source_minus)
             _, response = load_signal(arguments.file, arguments.response, arguments.response_minus)
             f0, q = f0_and_q(time, source, response, arguments.frequencies, arguments.duration)
+            print(f"f0_khz = {f0 / 1e3:.4f}")
+            print(f"q = {q:.5f}")
+        elif arguments.command == "ac":
+            frequency, response = load_ac_response(arguments.file, arguments.response, arguments.source)
+            f0, q = ac_f0_and_q(frequency, response)
             print(f"f0_khz = {f0 / 1e3:.4f}")
             print(f"q = {q:.5f}")
         else:

@@ -54,44 +54,8 @@ set wr_vecnames
 * the DC loops through the C nodes defeat Newton, so operating points come from a 60 us ramp
 optran 0 0 0 50n 60u 0
 
-* replica trim search, MSB first
-let code = 0
-let bit = 16
-while bit >= 1
-  let trial = code + bit
-  let t4 = floor(trial/16) - 2*floor(trial/32)
-  let t3 = floor(trial/8) - 2*floor(trial/16)
-  let t2 = floor(trial/4) - 2*floor(trial/8)
-  let t1 = floor(trial/2) - 2*floor(trial/4)
-  let t0 = trial - 2*floor(trial/2)
-  alterparam b4 = $&t4
-  alterparam b3 = $&t3
-  alterparam b2 = $&t2
-  alterparam b1 = $&t1
-  alterparam b0 = $&t0
-  reset
-  tran 5n 3.2u
-  let swing = v(xdut.crp) - v(xdut.crn)
-  meas tran swing_end find swing at=3.1u
-  if swing_end gt 0
-    let code = trial
-  end
-  destroy
-  let bit = bit / 2
-end
-echo "trim_code = $&code"
-
-let t4 = floor(code/16) - 2*floor(code/32)
-let t3 = floor(code/8) - 2*floor(code/16)
-let t2 = floor(code/4) - 2*floor(code/8)
-let t1 = floor(code/2) - 2*floor(code/4)
-let t0 = code - 2*floor(code/2)
-alterparam b4 = $&t4
-alterparam b3 = $&t3
-alterparam b2 = $&t2
-alterparam b1 = $&t1
-alterparam b0 = $&t0
-reset
+* replica trim search, which leaves the found code applied
+source $ROOT/tb/trim_search.ngs
 op
 
 * output noise, 100 Hz to 1 MHz, in V^2/Hz so that the kit's negative triode noise stays visible

@@ -203,7 +203,13 @@ def noise():
     print(f"triode_noise_ratio = {ratio:.4f}")
 
 
-BENCHES = {"calib": calib, "thd": thd, "typ": typ, "startup": startup, "noise": noise}
+def ac():
+    frequency, response = measure.load_ac_response(run_dir() / "ac.dat", "output", "input")
+    f0, q = measure.ac_f0_and_q(frequency, response)
+    show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}"})
+
+
+BENCHES = {"calib": calib, "thd": thd, "typ": typ, "startup": startup, "noise": noise, "ac": ac, "spread": ac}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

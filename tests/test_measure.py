@@ -163,6 +163,82 @@ def test_window_of_broken_periods_fails():
         measure.f0_and_q(time, source, response, (50e3, 150e3), 15e-6)
 
 
+# f0 and Q from an AC record
+
+def ac_record(f0, q, gain=0.98, low=1e3, high=1e6, per_decade=40):
+    frequency = np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
+    return frequency, gain * lowpass(frequency, f0, q)
+
+
+@pytest.mark.parametrize("f0, q", [(100e3, 0.707), (90e3, 0.6), (105e3, 0.85), (50e3, 0.707)])
+def test_ac_f0_and_q_of_an_analytic_biquad(f0, q):
+    found_f0, found_q = measure.ac_f0_and_q(*ac_record(f0, q))
+    assert found_f0 == pytest.approx(f0, rel=0.002)
+    assert found_q == pytest.approx(q, rel=0.002)
+
+
+def test_ac_f0_and_q_of_ngspice_rlc_record():
+    frequency, response = measure.load_ac_response(CASES / "measure_ac_rlc.txt", "v(response)", "v(source)")
+    inductance, capacitance, resistance = 2.5330296e-3, 1e-9, 2250.79
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    q = math.sqrt(inductance / capacitance) / resistance
+    found_f0, found_q = measure.ac_f0_and_q(frequency, response)
+    assert found_f0 == pytest.approx(f0, rel=0.002)
+    assert found_q == pytest.approx(q, rel=0.002)
+
+
+def test_ac_response_not_divided_by_its_source_fails():
+    # the test source sits at 30 degrees, so the raw response does not start in a passband
+    frequency, response = measure.load_ac_response(CASES / "measure_ac_rlc.txt", "v(response)")
+    with pytest.raises(MeasurementError, match="not a low-pass passband"):
+        measure.ac_f0_and_q(frequency, response)
+
+
+def test_inverted_ac_response_fails():
+    frequency, response = ac_record(100e3, 0.707)
+    with pytest.raises(MeasurementError, match="not a low-pass passband"):
+        measure.ac_f0_and_q(frequency, -response)
+
+
+def test_first_order_record_has_no_crossing():
+    vectors = measure.read_wrdata(CASES / "measure_ac_divider.txt")
+    with pytest.raises(MeasurementError, match="no -90 degree point"):
+        measure.ac_f0_and_q(vectors["frequency"], vectors["v(out)"])
+
+
+def test_record_ending_below_f0_has_no_crossing():
+    frequency, response = ac_record(100e3, 0.707, high=80e3)
+    with pytest.raises(MeasurementError, match="no -90 degree point up to 80000 Hz"):
+        measure.ac_f0_and_q(frequency, response)
+
+
+def test_record_starting_near_f0_fails():
+    # at high Q the phase at 40 kHz is still within 10 degrees, but the gain there is not the passband's
+    frequency, response = ac_record(100e3, 3.0, low=40e3)
+    with pytest.raises(MeasurementError, match="a decade below"):
+        measure.ac_f0_and_q(frequency, response)
+
+
+def test_magnitude_only_record_fails():
+    frequency, response = ac_record(100e3, 0.707)
+    with pytest.raises(MeasurementError, match="must be complex"):
+        measure.ac_f0_and_q(frequency, np.abs(response))
+
+
+def test_garbled_ac_record_fails():
+    with pytest.raises(MeasurementError, match="line 5: 4 columns, the header names 5"):
+        measure.load_ac_response(CASES / "measure_ac_garbled.txt", "v(response)", "v(source)")
+
+
+def test_command_line_prints_ac_figures(capsys):
+    assert measure.main(["ac", str(CASES / "measure_ac_rlc.txt"), "--response", "v(response)",
+                         "--source", "v(source)"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f0_khz"]) == pytest.approx(100.0, rel=0.002)
+    assert float(printed["q"]) == pytest.approx(0.7071, rel=0.002)
+    assert measure.main(["ac", str(CASES / "measure_ac_garbled.txt"), "--response", "v(response)"]) == 1
+
+
 # integrated noise
 
 def test_white_noise_integrates_to_its_density_times_root_bandwidth():

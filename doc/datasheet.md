@@ -56,7 +56,11 @@ reads 0.77 to 0.82 of 4kT gds in `.noise`, and the bench scales the missing part
 transfer to the output. ngspice has no periodic noise analysis, so the figure is the filter's noise at its
 calibrated operating point, with the replica and comparator idle.
 
-The uncalibrated f0 (reset code 10000) and the untrimmed output offset are not measured yet.
+Before calibration the filter holds the reset code 10000, where f0 reads 101.9 kHz at tt, 119.2 kHz at ss_cold,
+75.1 kHz at ss_hot and 150.0 kHz at ff_cold (`signoff sim ... spread`, the -90 degree point of an AC run,
+schematic). The untrimmed differential output offset over 10 mismatch samples at tt has a mean of -15.6 mV and a
+sigma of 79.7 mV, so -254.7 to 223.5 mV at three sigma (`signoff sim ... offset`, schematic). The DDOFA input
+offsets set most of it.
 
 ## Power-up
 
