@@ -7,7 +7,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise loop startup comparator crossings gmid check test signoff cosim clean
+.PHONY: all typ calib thd noise loop startup comparator crossings gmid tune-step check test signoff cosim clean
 
 all: cosim
 
@@ -47,6 +47,19 @@ gmid:
 	mkdir -p build/gmid
 	cd build/gmid && ngspice -b ../../tb/gmid.sp > gmid.log 2>&1
 	$(PYTHON) tools/gmid_table.py build/gmid > doc/gmid.md
+
+# half step against the code step on the tuning string alone, plain ngspice; the kit's process sections
+# carry nominal res and cap
+TUNE_STEP_CASES := tt:27:3.3 tt:-40:3.3 ss:85:3.0 ss:-40:3.0 ff:-40:3.6 ff:85:3.0
+
+tune-step: cells/tune.spice
+	mkdir -p build/tune_step
+	@for case in $(TUNE_STEP_CASES); do \
+	  set -- $$(echo $$case | tr : ' '); \
+	  sed -e "s/@PROCESS@/$$1/" -e "s/@TEMP@/$$2/" -e "s/@VDD@/$$3/" tb/tune_step.sp > build/tune_step/$$1_$$2.sp; \
+	  (cd build/tune_step && ngspice -b $$1_$$2.sp > $$1_$$2.log 2>&1) || exit 1; \
+	done
+	$(PYTHON) tools/tune_step.py $(foreach case,$(TUNE_STEP_CASES),build/tune_step/$(word 1,$(subst :, ,$(case)))_$(word 2,$(subst :, ,$(case))).log)
 
 cells/tune.spice: tools/gen_tune.py
 	$(PYTHON) tools/gen_tune.py > $@

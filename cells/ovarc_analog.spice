@@ -1,6 +1,6 @@
 * OVARC analog top: filter, replica, tuning, comparator, shifters, bias and supply detector
 .subckt ovarc_analog vinp vinn voutp voutn vcm vrefp vrefn iref
-+ code0 code1 code2 code3 code4 pre integ strobe chop cmp ready vdda vddd vss
++ code0 code1 code2 code3 code4 half pre integ strobe chop cmp ready vdda vddd vss
 
 * bias
 xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vddq vdds vcm vdda vss bias
@@ -9,7 +9,7 @@ xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vddq vdds vcm vdda vss bias
 xfilt vinp vinn voutp voutn vg vcm ibn1 ibn2 ibn3 ibn4 vddq vdds vdda vss biquad
 
 * gate voltage
-xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b istr vg vcm vdda vss tune
+xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b hup hupb istr vg vcm vdda vss tune
 
 * replica and its reference taps
 xdiv vrefp vrefn tinp tinn tprep tpren vss refdiv
@@ -24,6 +24,7 @@ xls1 code1 b1 b1b vddd vdda vss ls_up
 xls2 code2 b2 b2b vddd vdda vss ls_up
 xls3 code3 b3 b3b vddd vdda vss ls_up
 xls4 code4 b4 b4b vddd vdda vss ls_up
+xlsh half hup hupb vddd vdda vss ls_up
 xlsp pre prea preb vddd vdda vss ls_up
 xlsi integ intega integb vddd vdda vss ls_up
 xlss strobe strobea strobeb vddd vdda vss ls_up

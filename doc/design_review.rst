@@ -51,8 +51,9 @@ case. Figures are from schematic runs; the run is named in the last column.
    * - R6
      - The SAR truncates, so quantisation is 0 to -3.6 % and the budget sums to 6.3 %.
      - serious
-     - Precharge past the target swing so that each pass rounds (now a quarter step, see C2).
-     - ``tb/ovarc_cal_tb.sv`` (every target in quarter steps), and the calib rows.
+     - Precharge past the target swing so that the passes round. It now sits three quarters of a step past,
+       and the chopped pass runs half a step up (see C2 and R20).
+     - ``tb/ovarc_cal_tb.sv`` (every target in eighth steps), and the calib rows.
    * - R7
      - Replica offsets integrate with no loop round them (2.4 % sigma of f0).
      - serious
@@ -78,6 +79,18 @@ case. Figures are from schematic runs; the run is named in the last column.
      - moderate
      - Two THD periods, the logic frozen after done.
      - The CI log's run time.
+   * - R20
+     - The rounded mean of two rounded passes can be a full step off (target 13.01 with 0.495 step of pass
+       error reads 14 and 13, and 13.5 rounds to 14).
+     - serious
+     - The logic keeps the sum of both pass codes. ``code`` is the sum halved and the new output ``half`` its
+       LSB. In the tuning string ``half`` steers a 1/48 copy of the top mirror into the string, 2.08 % more
+       current, so the string stays 5-bit.
+     - ``make logic-bench``: every target from a step below the range to a step above it in eighth steps,
+       eight offsets, 2120 calibrations, no failures. The error is at most 2/8 step without offset and 4/8
+       step with one. ``make tune-step``: the half step is 0.42 to 0.53 of a code step over the codes at tt,
+       ss and ff, cold and hot. The calib run at tt: passes 17 and 16, code 16 with ``half`` set, f0
+       100.32 kHz, Q 0.766, 66 cycles.
    * - C1
      - The square-law quad at 1.25 and 0.95 V overdrive cannot meet the noise row within the current budget
        (about 220 uV against 150 uV).
@@ -87,9 +100,12 @@ case. Figures are from schematic runs; the run is named in the last column.
    * - C2
      - Rounding the mean of two half-step-rounded codes can err by a full step.
      - serious
-     - Each pass crosses a quarter step past the target (precharge at vcm +/- 0.2537 V) and the logic rounds
-       the mean up, so the error stays within +/- 0.75 step.
-     - ``tb/ovarc_cal_tb.sv`` (worst error 6/8 step over 750 calibrations).
+     - The precharge sits three quarters of a step past the target (vcm +/- 0.2581 V) and the chopped pass
+       runs with ``half`` set, so the two passes cross a quarter and three quarters of a step past the
+       target. Their sum (R20) is then the target rounded to the nearest half step, and a replica offset,
+       which moves the passes apart, keeps the error within half a step. A shift common to both passes
+       could not do this, because with no offset both passes read the same code and the sum is even.
+     - ``tb/ovarc_cal_tb.sv`` (see R20).
    * - C3
      - A chopped pass clips at the end of the code range at the extreme corners.
      - serious

@@ -2,8 +2,9 @@
 // After reset it waits for the down-shifted ready and then 24 more cycles, so that the replica
 // has settled whichever supply came up first. Two 5-bit binary searches follow, four cycles a bit
 // (precharge, integrate, settle, compare), the second one chopped with the comparator's sense
-// inverted. The final code is the mean of the two pass codes rounded up. Once done is set, an
-// enable freezes every register (no clock gate), so the code is held until the next reset.
+// inverted and with half raised. The logic keeps the sum of the two pass codes, with code the sum
+// halved and half its LSB. Once done is set, an enable freezes every register (no clock gate), so
+// the result is held until the next reset.
 
 module ovarc_cal (
   input  logic       clk,
@@ -11,6 +12,7 @@ module ovarc_cal (
   input  logic       cmp,
   input  logic       ready,
   output logic [4:0] code,
+  output logic       half,
   output logic       precharge,
   output logic       integrate,
   output logic       strobe,
@@ -39,13 +41,11 @@ module ovarc_cal (
   // decision of the bit under test
   logic       keep;
   logic [4:0] decided;
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [5:0] code_sum;
-  /* verilator lint_on UNUSEDSIGNAL */
 
   assign keep     = cmp ^ chop;
   assign decided  = keep ? code : code & ~(5'b00001 << bit_index);
-  assign code_sum = {1'b0, first_code} + {1'b0, decided} + 6'd1;
+  assign code_sum = {1'b0, first_code} + {1'b0, decided};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -57,6 +57,7 @@ module ovarc_cal (
       bit_index  <= 3'd4;
       first_code <= '0;
       code       <= ResetCode;
+      half       <= 1'b0;
       precharge  <= 1'b0;
       integrate  <= 1'b0;
       strobe     <= 1'b0;
@@ -103,13 +104,17 @@ module ovarc_cal (
               code      <= decided | (5'b00001 << (bit_index - 3'd1));
               precharge <= 1'b1;
             end else if (!chop) begin
+              // The second pass searches half a step up, so with no replica offset the two
+              // passes straddle the target and the sum resolves it to a half step.
               first_code <= decided;
               bit_index  <= 3'd4;
               code       <= ResetCode;
+              half       <= 1'b1;
               chop       <= 1'b1;
               precharge  <= 1'b1;
             end else begin
               code      <= code_sum[5:1];
+              half      <= code_sum[0];
               chop      <= 1'b0;
               searching <= 1'b0;
               done      <= 1'b1;

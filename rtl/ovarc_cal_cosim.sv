@@ -12,16 +12,17 @@
 //
 // | d_cosim position | out_vec bit | signal |
 // |---|---|---|
-// | 0 | 9 | done |
-// | 1 | 8 | chop |
-// | 2 | 7 | strobe |
-// | 3 | 6 | integrate |
-// | 4 | 5 | precharge |
-// | 5 to 9 | 4 to 0 | code[4] to code[0] |
+// | 0 | 10 | half |
+// | 1 | 9 | done |
+// | 2 | 8 | chop |
+// | 3 | 7 | strobe |
+// | 4 | 6 | integrate |
+// | 5 | 5 | precharge |
+// | 6 to 10 | 4 to 0 | code[4] to code[0] |
 
 module ovarc_cal_cosim (
   input  logic [3:0] in_vec,
-  output logic [9:0] out_vec
+  output logic [10:0] out_vec
 );
 
   ovarc_cal cal (
@@ -30,6 +31,7 @@ module ovarc_cal_cosim (
     .cmp       (in_vec[2]),
     .ready     (in_vec[3]),
     .code      (out_vec[4:0]),
+    .half      (out_vec[10]),
     .precharge (out_vec[5]),
     .integrate (out_vec[6]),
     .strobe    (out_vec[7]),

@@ -10,6 +10,7 @@ module ovarc_cal_reset_tb;
   logic       cmp = 1'bx;
   logic       ready = 1'bx;
   logic [4:0] code;
+  logic       half;
   logic       precharge;
   logic       integrate;
   logic       strobe;
@@ -28,6 +29,7 @@ module ovarc_cal_reset_tb;
 
   task automatic sample();
     if ($isunknown(code))      unknowns++;
+    if ($isunknown(half))      unknowns++;
     if ($isunknown(precharge)) unknowns++;
     if ($isunknown(integrate)) unknowns++;
     if ($isunknown(strobe))    unknowns++;

@@ -13,6 +13,7 @@ module ovarc_cal_tb;
   logic       cmp = 1'b0;
   logic       ready = 1'b0;
   logic [4:0] code;
+  logic       half;
   logic       precharge;
   logic       integrate;
   logic       strobe;
@@ -33,38 +34,46 @@ module ovarc_cal_tb;
     end
   endtask
 
-  // Replica and comparator model, in eighths of a code step. The replica swing is short when the
-  // trial code lies below the crossing, which sits a quarter step above the target and moves by
-  // the offset, whose sign flips with chop. The NOR latch takes the decision a little after the
-  // strobe rises and holds it until the next strobe, so a SAR that samples a cycle early reads
-  // the previous bit's decision.
+  // Replica and comparator model, in eighths of a code step. The trial sits at the code plus half
+  // a step when half is set. Its swing is short when the trial lies below the crossing, which the
+  // precharge puts three quarters of a step above the target and the replica offset moves, with a
+  // sign that flips with chop. The NOR latch takes the decision a little after the strobe rises
+  // and holds it until the next strobe, so a SAR that samples a cycle early reads the previous
+  // bit's decision.
+  localparam int Shift8 = 6;
+
   int target8 = 0;
   int offset8 = 0;
 
-  logic [4:0] trial;
-  logic       sense;
-  int         crossing;
+  int   trial8;
+  logic sense;
+  int   crossing;
 
   always @(posedge strobe) begin
-    trial = code;
+    trial8 = 8 * int'(code) + 4 * int'(half);
     sense = chop;
-    crossing = target8 + 2 + (sense ? -offset8 : offset8);
+    crossing = target8 + Shift8 + (sense ? -offset8 : offset8);
     #(DecisionDelay);
-    cmp = ((8 * int'(trial)) < crossing) ^ sense;
+    cmp = (trial8 < crossing) ^ sense;
   end
 
-  // Reference result: largest code below the crossing, mean of both passes rounded up
-  function automatic int pass_code(input int crossing8);
+  // Reference result: in each pass the largest trial below the crossing, the second pass half a
+  // step up, and the sum of both codes in half steps
+  function automatic int pass_code(input int crossing8, input int raised8);
     for (int c = 31; c > 0; c--)
-      if (8 * c < crossing8)
+      if (8 * c + raised8 < crossing8)
         return c;
     return 0;
   endfunction
 
-  function automatic int expected_code(input int target, input int offset);
-    int first_pass  = pass_code(target + 2 + offset);
-    int second_pass = pass_code(target + 2 - offset);
-    return (first_pass + second_pass + 1) / 2;
+  function automatic int expected_sum(input int target, input int offset);
+    int first_pass  = pass_code(target + Shift8 + offset, 0);
+    int second_pass = pass_code(target + Shift8 - offset, 4);
+    return first_pass + second_pass;
+  endfunction
+
+  function automatic int result_of(input logic [4:0] final_code, input logic final_half);
+    return 2 * int'(final_code) + int'(final_half);
   endfunction
 
   // Outputs change only on rising clock edges or at reset
@@ -74,7 +83,7 @@ module ovarc_cal_tb;
   always @(posedge clk) last_rise = $realtime;
   always @(negedge rst_n) last_reset = $realtime;
 
-  always @(code, precharge, integrate, strobe, chop, done)
+  always @(code, half, precharge, integrate, strobe, chop, done)
     if ($realtime > 0.0)
       check($realtime == last_rise || $realtime == last_reset,
             "output changed away from a rising clock edge");
@@ -83,6 +92,7 @@ module ovarc_cal_tb;
   typedef enum int {Idle, Precharged, Integrated, Settled, Compared} step_t;
   step_t      step = Idle;
   logic [4:0] held_code;
+  logic       held_half;
   logic       held_chop;
   int         strobes = 0;
 
@@ -94,7 +104,7 @@ module ovarc_cal_tb;
     if (!rst_n) begin
       step = Idle;
       strobes = 0;
-      check(phases == 3'b000 && code == 5'b10000 && !chop && !done,
+      check(phases == 3'b000 && code == 5'b10000 && !half && !chop && !done,
             "outputs not at reset values during reset");
     end else begin
       case (step)
@@ -102,6 +112,7 @@ module ovarc_cal_tb;
           if (precharge) begin
             step = Precharged;
             held_code = code;
+            held_half = half;
             held_chop = chop;
           end else begin
             check(phases == 3'b000, "phase asserted out of order");
@@ -119,13 +130,15 @@ module ovarc_cal_tb;
         Settled: begin
           check(phases == 3'b001, "strobe does not follow the settle cycle");
           check(held_chop == (strobes >= 5), "chop wrong for this bit");
+          check(held_half == held_chop, "half is not raised exactly in the chopped pass");
           strobes++;
           step = Compared;
         end
         default: ;
       endcase
       if (step == Integrated || step == Settled || step == Compared)
-        check(code == held_code && chop == held_chop, "code or chop moved during a bit");
+        check(code == held_code && half == held_half && chop == held_chop,
+              "code, half or chop moved during a bit");
       if (done)
         check(phases == 3'b000 && !chop, "phase or chop asserted after done");
     end
@@ -160,6 +173,7 @@ module ovarc_cal_tb;
   // Calibration runs
   int      worst_cycles = 0;
   int      worst_error8 = 0;
+  int      worst_error8_no_offset = 0;
   int      runs = 0;
   realtime release_time;
 
@@ -174,8 +188,11 @@ module ovarc_cal_tb;
 
   task automatic calibrate(input int target, input int offset);
     int      want;
+    int      got;
     int      cycles;
     int      error8;
+    int      magnitude;
+    int      spread;
     realtime done_time;
     target8 = target;
     offset8 = offset;
@@ -193,46 +210,61 @@ module ovarc_cal_tb;
     if (cycles > worst_cycles)
       worst_cycles = cycles;
 
-    want = expected_code(target, offset);
-    check(code == want, $sformatf("target %0d/8 offset %0d/8: code %0d, expected %0d",
-                                  target, offset, code, want));
+    want = expected_sum(target, offset);
+    got = result_of(code, half);
+    check(got == want, $sformatf("target %0d/8 offset %0d/8: code %0d half %0d, expected %0d.%0d",
+                                 target, offset, code, half, want / 2, 5 * (want % 2)));
 
-    // Neither pass clamped at an end of the range: error within 0.75 step
-    error8 = 8 * int'(code) - target;
-    if (target + 2 - (offset < 0 ? -offset : offset) >= 8 &&
-        target + 2 + (offset < 0 ? -offset : offset) <= 8 * 31) begin
-      check(error8 >= -6 && error8 <= 6,
+    // Neither pass clamped at an end of the range: the nearest half step with no offset (ties
+    // go down), and within half a step with any offset
+    error8 = 4 * got - target;
+    magnitude = error8 < 0 ? -error8 : error8;
+    spread = offset < 0 ? -offset : offset;
+    if (target + Shift8 - spread >= 8 && target + Shift8 + spread <= 8 * 31 + 4) begin
+      if (offset == 0) begin
+        check(error8 >= -2 && error8 < 2,
+              $sformatf("target %0d/8: %0d/8 step off with no offset", target, error8));
+        if (magnitude > worst_error8_no_offset)
+          worst_error8_no_offset = magnitude;
+      end
+      check(error8 >= -4 && error8 < 4,
             $sformatf("target %0d/8 offset %0d/8: error %0d/8 step", target, offset, error8));
-      if ((error8 < 0 ? -error8 : error8) > worst_error8)
-        worst_error8 = error8 < 0 ? -error8 : error8;
+      if (magnitude > worst_error8)
+        worst_error8 = magnitude;
     end
     runs++;
   endtask
 
   // Held after done while the clock runs and cmp toggles
   task automatic check_hold();
-    logic [9:0] snapshot = {code, precharge, integrate, strobe, chop, done};
+    logic [10:0] snapshot = {code, half, precharge, integrate, strobe, chop, done};
     repeat (20) begin
       @(posedge clk);
       #(ClockPeriod / 4);
       cmp = ~cmp;
-      check({code, precharge, integrate, strobe, chop, done} == snapshot,
+      check({code, half, precharge, integrate, strobe, chop, done} == snapshot,
             "outputs moved after done");
     end
   endtask
 
-  int offsets[6] = '{0, 1, -3, 4, -5, 12};
+  int offsets[8] = '{0, 1, -2, -3, 4, -5, 6, 12};
   int late_want;
+  bit hold_checked = 1'b0;
 
   initial begin
     ready = 1'b1;
 
-    // Every target from 0 to 31 in quarter steps, each offset
+    // Every target from a step below the range to a step above it, in eighth steps, each offset.
+    // The hold check runs once after a result with half set.
     foreach (offsets[i])
-      for (int target = 0; target <= 8 * 31; target += 2)
+      for (int target = -8; target <= 8 * 32; target++) begin
         calibrate(target, offsets[i]);
-
-    check_hold();
+        if (!hold_checked && half) begin
+          check_hold();
+          hold_checked = 1'b1;
+        end
+      end
+    check(hold_checked, "no calibration ended with half set");
 
     // Reset in the middle of a calibration, then a full one
     foreach (offsets[i]) begin
@@ -243,7 +275,7 @@ module ovarc_cal_tb;
       #(ClockPeriod / 3);
       rst_n = 1'b0;
       #1;
-      check(code == 5'b10000 && !precharge && !integrate && !strobe && !chop && !done,
+      check(code == 5'b10000 && !half && !precharge && !integrate && !strobe && !chop && !done,
             "reset in the middle did not clear the outputs");
       #(ClockPeriod);
       rst_n = 1'b1;
@@ -252,7 +284,7 @@ module ovarc_cal_tb;
         #(2 * MaxCycles * ClockPeriod);
       join_any
       disable fork;
-      check(done === 1'b1 && code == expected_code(target8, offset8),
+      check(done === 1'b1 && result_of(code, half) == expected_sum(target8, offset8),
             "calibration after a reset in the middle failed");
     end
 
@@ -263,7 +295,7 @@ module ovarc_cal_tb;
     reset_and_release();
     repeat (150) begin
       @(negedge clk);
-      check(!precharge && !done && code == 5'b10000, "calibration started without ready");
+      check(!precharge && !done && code == 5'b10000 && !half, "calibration started without ready");
     end
     #(ClockPeriod / 7);
     ready = 1'b1;
@@ -273,13 +305,14 @@ module ovarc_cal_tb;
       #(2 * MaxCycles * ClockPeriod);
     join_any
     disable fork;
-    late_want = expected_code(target8, offset8);
-    check(done === 1'b1 && code == late_want, "calibration after a late ready failed");
+    late_want = expected_sum(target8, offset8);
+    check(done === 1'b1 && result_of(code, half) == late_want, "calibration after a late ready failed");
     check($realtime - release_time >= 26 * ClockPeriod, "done came too soon after ready");
 
     $display("runs = %0d", runs);
     $display("worst_cycles = %0d", worst_cycles);
     $display("worst_error_eighths = %0d", worst_error8);
+    $display("worst_error_eighths_no_offset = %0d", worst_error8_no_offset);
     $display("failures = %0d", failures);
     $finish;
   end

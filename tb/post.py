@@ -80,8 +80,12 @@ def pass_codes(vectors, vddd):
 
 
 def final_code(vectors, at, vddd):
+    """Code and half held after done."""
+    if "v(half)" not in vectors:
+        raise MeasurementError("the record has no v(half)")
     time = vectors["time"]
-    return sum(int(sample(time, vectors[name], at) > vddd / 2) << (4 - k) for k, name in enumerate(CODE_BITS))
+    code = sum(int(sample(time, vectors[name], at) > vddd / 2) << (4 - k) for k, name in enumerate(CODE_BITS))
+    return code, int(sample(time, vectors["v(half)"], at) > vddd / 2)
 
 
 def load_record(name):
@@ -104,7 +108,7 @@ def calib():
     vectors = load_record("calib.dat")
     release, done, cycles, vddd = logic_timing(vectors)
     (code1, code2), ((end1, strobe1), (end2, strobe2)) = pass_codes(vectors, vddd)
-    code = final_code(vectors, done + 1e-6, vddd)
+    code, half = final_code(vectors, done + 1e-6, vddd)
 
     duration = 20e-6
     stop = done + SETTLE_AFTER_DONE + duration
@@ -113,7 +117,7 @@ def calib():
     window = up_to(vectors, stop)
     f0, q = measure.f0_and_q(window["time"], window["v(vinp)"] - window["v(vinn)"],
                              window["v(voutp)"] - window["v(voutn)"], (50e3, 150e3), duration)
-    show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "cycles": cycles, "code": code,
+    show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "cycles": cycles, "code": code, "half": half,
           "code_pass1": code1, "code_pass2": code2,
           "replica_window_end_mv_pass1": f"{end1:.3f}", "replica_strobe_mv_pass1": f"{strobe1:.3f}",
           "replica_window_end_mv_pass2": f"{end2:.3f}", "replica_strobe_mv_pass2": f"{strobe2:.3f}"})
@@ -128,8 +132,10 @@ def thd():
         raise MeasurementError(f"analysis starts {(start - done) * 1e6:.1f} us after done, it needs "
                                f"{SETTLE_AFTER_DONE * 1e6:.0f} us of settling")
     value = measure.thd_dbc(vectors["time"], vectors["v(voutp)"] - vectors["v(voutn)"], 10e3, periods)
+    code, half = final_code(vectors, done + 1e-6, vddd)
     print(f"thd_dbc = {value:.3f}")
-    print(f"code = {final_code(vectors, done + 1e-6, vddd)}")
+    print(f"code = {code}")
+    print(f"half = {half}")
 
 
 def typ():
@@ -147,10 +153,11 @@ def typ():
     inside = window["time"] >= stop - duration
     supply = -(window["i(vsa)"] + window["i(vsd)"])
     idd = float(np.trapezoid(supply[inside], window["time"][inside]) / duration)
+    code, half = final_code(vectors, done + 1e-6, vddd)
     show({"gain_db": f"{gain:.4f}", "idd_ma": f"{idd * 1e3:.4f}",
           "idda_ma": f"{-float(np.mean(window['i(vsa)'][inside])) * 1e3:.4f}",
           "iddd_ma": f"{-float(np.mean(window['i(vsd)'][inside])) * 1e3:.4f}",
-          "f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "code": final_code(vectors, done + 1e-6, vddd)})
+          "f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "code": code, "half": half})
 
 
 def startup():

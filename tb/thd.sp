@@ -16,8 +16,8 @@ rinn inn_src vinn 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 tran 100n 300u 0 100n uic
-wrdata thd.dat v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata thd.dat v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 .endc
 .end

@@ -22,6 +22,7 @@ def main(record, picture):
     time = next(iter(vectors.values())) * 1e6
     vddd = float(np.max(vectors["v(rst_n)"]))
     code = sum((vectors[name] > vddd / 2).astype(int) << (4 - k) for k, name in enumerate(BITS))
+    code = code + 0.5 * (vectors["v(half)"] > vddd / 2)
     replica = 1e3 * (vectors["v(xdut.crp)"] - vectors["v(xdut.crn)"])
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
@@ -30,7 +31,7 @@ def main(record, picture):
     top.set_ylabel("replica out (mV)")
     top.set_ylim(-600, 600)
     middle.step(time, code, where="post", linewidth=0.9)
-    middle.set_ylabel("code")
+    middle.set_ylabel("code + half / 2")
     bottom.plot(time, vectors["v(vinp)"] - vectors["v(vinn)"], linewidth=0.6, label="input")
     bottom.plot(time, vectors["v(voutp)"] - vectors["v(voutn)"], linewidth=0.8, label="output")
     bottom.set_ylabel("differential (V)")

@@ -57,8 +57,8 @@ make check    # pytest, then signoff run on each configuration in signoff/
 ```
 
 `make thd CORNER=ss VDD=3.0 TEMP=-40` runs one bench at one corner (a process with no locked corner is an
-error), `make gmid` remakes the gm/ID tables in `doc/gmid.md`, and `make crossings` runs the crossing corners
-and the VDDA ramp outside CI.
+error), `make gmid` remakes the gm/ID tables in `doc/gmid.md`, `make tune-step` prints the tuning string's half
+step against its code step, and `make crossings` runs the crossing corners and the VDDA ramp outside CI.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45
 (with XSPICE and `vlnggen`), Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff run`

@@ -19,6 +19,7 @@ holds its code until the next reset.
 | clk | digital | in | 1 MHz | calibration clock |
 | rst_n | digital | in | vddd | asynchronous reset, active low; its release starts calibration |
 | code[4:0] | digital | out | vddd | tuning code, 10000 before calibration |
+| half | digital | out | vddd | half a code step more, 0 before calibration |
 | done | digital | out | vddd | calibration finished |
 
 ## Default conditions
@@ -30,8 +31,16 @@ and cap low), with VDDD at 1.8, 1.62, 1.62 and 1.98 V.
 ## Operation
 
 After reset release the logic waits for `ready` from the supply detector (VDDA above about 2.9 V) and 24 more
-cycles, then runs two chopped 5-bit searches of four cycles a bit and keeps the mean of the two codes rounded
-up. `done` rises 66 cycles after reset release when VDDA is already up. One code step moves f0 by about 3.5 %.
+cycles, then runs two 5-bit searches of four cycles a bit. The second search is chopped and runs with `half`
+set. The logic keeps the sum of the two codes. `code` is that sum halved and `half` is its LSB. `done` rises
+66 cycles after reset release when VDDA is already up, and the result is held until the next reset.
+
+One code step moves f0 by about 3.5 %, and `half` adds about half of that by raising the tuning string's
+current by 2.1 % (0.42 to 0.53 of a code step over the codes and corners, `make tune-step`). Without replica
+offsets the result is the replica's target rounded to the nearest half step, and with them it stays within half
+a step. For example, passes that end on 17 and 16 give code 16 with `half` set
+(16.5 steps). A code of 11111, or 00000 with `half` clear, means that the target lay at or beyond an end of
+the tuning range.
 
 ## Results
 
