@@ -3,7 +3,7 @@
 .include $ROOT/cells/replica.spice
 .include $ROOT/cells/ovarc_analog.spice
 .include $ROOT/tb/bench_supplies.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0
 .param supply_start=1 supply_ramp=1u
 
 * inputs held at vcm through the driver's 1 kOhm, noiseless so only the IP is counted
@@ -12,30 +12,7 @@ rinp inp_src vinp 1k noisy=0
 vinn0 inn_src vcm 0
 rinn inn_src vinn 1k noisy=0
 
-* logic outputs: trial code and replica phases through kit buffers at vddd
-vc0 c0 0 {b0*vddd}
-vc1 c1 0 {b1*vddd}
-vc2 c2 0 {b2*vddd}
-vc3 c3 0 {b3*vddd}
-vc4 c4 0 {b4*vddd}
-vpre cpre 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
-vint cint 0 pwl(0 0 1.2u 0 1.201u {vddd} 2.2u {vddd} 2.201u 0)
-vstb cstb 0 0
-vchp cchop 0 0
-xbc0 c0 0 0 vddd vddd code0 sky130_fd_sc_hd__buf_2
-xbc1 c1 0 0 vddd vddd code1 sky130_fd_sc_hd__buf_2
-xbc2 c2 0 0 vddd vddd code2 sky130_fd_sc_hd__buf_2
-xbc3 c3 0 0 vddd vddd code3 sky130_fd_sc_hd__buf_2
-xbc4 c4 0 0 vddd vddd code4 sky130_fd_sc_hd__buf_2
-xbpr cpre 0 0 vddd vddd pre sky130_fd_sc_hd__buf_2
-xbin cint 0 0 vddd vddd integ sky130_fd_sc_hd__buf_2
-xbst cstb 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
-xbch cchop 0 0 vddd vddd chop sky130_fd_sc_hd__buf_2
-
-xdut vinp vinn voutp voutn vcm vrefp vrefn iref code0 code1 code2 code3 code4 pre integ strobe chop cmp ready
-+ vdda vddd 0 ovarc_analog
-ccmp cmp 0 2f
-crdy ready 0 2f
+.include $ROOT/tb/bench_held.inc
 
 * lone R2 unit on the trimmed vg, for the kit's triode noise against 4kT gds
 xtest tdrain xdut.vg vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -54,7 +31,7 @@ set wr_vecnames
 * the DC loops through the C nodes defeat Newton, so operating points come from a 60 us ramp
 optran 0 0 0 50n 60u 0
 
-* replica trim search, which leaves the found code applied
+* replica trim search, which leaves the found code and half applied
 source $ROOT/tb/trim_search.ngs
 op
 
