@@ -113,3 +113,47 @@ resets its counter on the falling edge of `rst_n`.
 
 **ngspice control language.** Inside `.control`, `>` in a `let` or `if` is an output redirect, so comparisons
 use `gt`. `{vdd}` is not expanded there either, so benches read levels from the supply nodes.
+
+## DDOFA, second cut
+
+**The first-cut output stage and compensation do not suit the new output stage.** With the complementary
+output pairs driven straight from oa and ob, the output transconductance rose about fourfold, and with the
+first cut's 1.5 pF to vss behind 50 kOhm the loop crossed at 23 to 27 MHz with -2 to 13 degrees of phase
+margin (a one-DDOFA loop deck at tt, and `loop` at the four corners: -7.5 to -1.3 degrees). Bringing the crossing
+down with a grounded capacitor would have needed about 18 pF a side. The capacitors now go from each output back
+to its gain-stage node through 35 kOhm (Miller with a nulling resistor), so the crossing is set by the input pairs'
+gm over 0.8 pF: 79.8 to 99.9 degrees at 3.6 to 7.3 MHz (`loop` at the four corners).
+
+**Loads in triode.** With the PMOS cascode bias 2.1 V under vdda the loads had 72 mV of Vds at tt. The bias
+branch's resistor now drops 0.8 V, which leaves the loads 0.35 V.
+
+**Output common-mode current of 180 nA.** The copy of the N tail (xnp) that feeds the P tail's diode sat at
+0.48 V of Vds while the N tail sat at 0.13 V, close to triode. Two devices that copy the N pair (xnra, xnrb, gates
+on oa and ob) now set xnp's drain to the N tail's, which brought Io+ + Io- to -4 nA at tt
+(`ddofa_offset`). At ss_cold it then read -23 nA, because the P diode's node had fallen to 0.54 V and put xnra and
+xnrb in triode; a smaller resistor over the P tail and its diode (0.5 V) mended it (-10.5 nA).
+
+**Noise into the C node.** A .noise run of one DDOFA into a noiseless 281 kOhm read 0.78 pA/rtHz at 10 kHz, 3.2
+times the R2 pair's own, with the N tail and its copy at 78 % of the power, mostly 1/f of a 12.8 um2 device. Both
+tails and their copies went to L 8 (0.54 pA/rtHz). The target is still missed; see `doc/ddofa.md`.
+
+## Half-step calibration
+
+**A common precharge shift cannot give half steps.** Shifting both passes by the same amount makes them read the
+same code when there is no replica offset, so the sum is always even and `half` is never set. The chopped pass
+now runs with `half` set and the precharge sits three quarters of a step past the target (vcm +/- 0.2581 V), so
+the passes cross a quarter and three quarters of a step past it and their sum rounds to the nearest half step
+(`make logic-bench`).
+
+**`destroy` removed the trim search's sum.** The half-step trial in the noise deck's trim search read an empty
+value, because the sum vector was made after the trial's run and `destroy` removed it with the run's plot. The
+sum is now made before the run (`tb/trim_search.ngs`).
+
+## Whole-filter benches
+
+**Two readings of f0 disagree where the excess phase is high.** With the first-cut DDOFA the -90 degree point of
+an AC run at the trimmed code read 101.53 kHz at ss_hot, where the two-tone fit of `calib` read 94.17 kHz; fitted
+to the same AC record the two-tone formula gave 94.37 kHz. The response was not a clean second order there, so the
+`ac` bench prints the -90 degree figure beside `calib`'s.
+
+**Parallel mismatch samples.** `signoff sim` runs the samples of a row in parallel unless `-j` limits it.
