@@ -7,7 +7,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise loop startup comparator crossings gmid check test signoff cosim clean
+.PHONY: all typ calib thd noise loop startup comparator crossings gmid layout pex check test signoff cosim clean
 
 all: cosim
 
@@ -51,10 +51,20 @@ gmid:
 cells/tune.spice: tools/gen_tune.py
 	$(PYTHON) tools/gen_tune.py > $@
 
+# drawn core: GDS into build/gds, Magic's extraction into build/extracted
+layout:
+	$(PYTHON) layout/core.py rpair_r1 ddofa
+
+pex: layout
+	$(SIGNOFF) extract signoff/core.toml
+
+doc/core_layout.png: layout/plot.py layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ddofa.gds build/gds/rpair_r1.gds $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \

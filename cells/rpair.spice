@@ -7,13 +7,7 @@ xa1 p vg vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.6 as=0.6 pd=3.2 ps=3
 xa2 p vg vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; R2 unit
 xb1 vcm vg n vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; R2 unit, drains driven out of phase to xa
 xb2 vcm vg n vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; R2 unit
-* well junctions as their capacitance, since the kit's parasitic well diodes stall the transient
-cwell vcm vdda 50f ; isolated p-well to deep n-well, 170 um2
-cdnw vdda vss 70f ; deep n-well to substrate, 260 um2
-* wire-load estimates
-cwp p vss 4f
-cwn n vss 4f
-cwg vg vss 3f
+* drawn in layout/core.py: the well junctions and wire loads come from the extraction
 .ends rpair_r1
 
 .subckt rpair_r2 p n vg vcm vdda vss
