@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ovarc.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 VDD ?=
 TEMP ?=
@@ -59,7 +60,7 @@ pex: layout
 	$(SIGNOFF) extract signoff/core.toml
 
 doc/core_layout.png: layout/plot.py layout
-	$(PYTHON_EXE) layout/plot.py build/gds/ddofa.gds build/gds/rpair_r1.gds $@
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ddofa.gds build/gds/rpair_r1.gds $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,124 +1,99 @@
-* DDOFA: differential difference operational floating amplifier, g5v0d10v5 on vdda
-.subckt ddofa v1 v2 v3 v4 iop ion vcm ibn vddq vdds vdda vss
+* DDOFA, second cut: tailed PMOS pairs with cross-coupled drains, folded cascode, complementary balanced output
+.subckt ddofa v1 v2 v3 v4 iop ion ibn vdda vss
 
-* NMOS with the body on the source (xrd, xna, xnb, xca, xcb, xfa, xfb) sit in isolated p-wells; their well diodes are left out of this netlist
+* NMOS with the body on the source (xca, xcb, xn1, xfa, xfb) sit in isolated p-wells; their well diodes are left
+* out of this netlist.
 
-* input quad, shift in the sources: Ia - Ib = K (vddq - vdds) [(v2 - v1) - (v4 - v3)]
-xm1 b v1 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; K 84 uA/V2, Vov 0.3 at vcm, W L 54 um2 for 1/f
-xm2 a v2 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; same K as xm1, square terms cancel only for equal K
-xm3 a v3 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; as xm1
-xm4 b v4 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; as xm1
-xm5 b v2 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; Vov 0.7 at vcm, 22 uA
-xm6 a v1 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; as xm5
-xm7 b v3 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; as xm5
-xm8 a v4 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4.5 ad=6 as=6 pd=25 ps=25 ; as xm5
+* input pairs, drains crossed so that Ia - Ib = gm [(v2 - v1) - (v4 - v3)]
+xm1 a v1 sa sa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=41 ps=41 ; 4 uA, gm/ID 10, 60 um2 for offset and 1/f
+xm2 b v2 sa sa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=41 ps=41 ; as xm1
+xm3 b v3 sb sb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=41 ps=41 ; as xm1
+xm4 a v4 sb sb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=41 ps=41 ; as xm1
+xta sa pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 ; 8 uA tail, no degeneration: 0.25 V of room at 3.0 V, ss_cold
+xtb sb pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 ; as xta
 
-* quad replica at an eighth, gates on the same pins, so the sinks follow the quad's common-mode current
-* with the signal; its current enters below xrd, which keeps the replica drains near 0.6 V
-xr1 srep v1 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm1 at an eighth
-xr2 srep v2 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm2 at an eighth
-xr3 srep v3 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm3 at an eighth
-xr4 srep v4 vdds vdds sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm4 at an eighth
-xr5 srep v2 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm5 at an eighth
-xr6 srep v1 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm6 at an eighth
-xr7 srep v3 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm7 at an eighth
-xr8 srep v4 vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4.5 ad=0.75 as=0.75 pd=4 ps=4 ; xm8 at an eighth
-xrd rep rep srep srep sky130_fd_pr__nfet_g5v0d10v5 w=1.9 l=1 ad=0.95 as=0.95 pd=4.8 ps=4.8 ; 1 uA, the sinks' current density, sets Vgs
-xpf rep pb spf vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 ; 1 uA into xrd, half of xpo
-xrpf vdda spf vss sky130_fd_pr__res_high_po w=0.35 l=600 ; 0.6 V like xrot
-xrrd srep vss vss sky130_fd_pr__res_high_po w=0.35 l=40.8 ; 3.7 x xrsa, not 4: the narrow replica runs 10 % rich; a sink carries half the quad plus 5 uA
-
-* folding sinks, degenerated 0.6 V for low noise
-xna a rep sa sa sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201 ; 53 uA near weak inversion, so Vgs moves little with the common-mode current
-xnb b rep sb sb sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201 ; as xna
-xrsa sa vss vss sky130_fd_pr__res_high_po w=0.35 l=10.4 ; 0.6 V at 53 uA, noise 4kT/R
-xrsb sb vss vss sky130_fd_pr__res_high_po w=0.35 l=10.4 ; as xrsa
+* folding sinks, 0.4 V on wide poly so the sinks refer under 1 mV to the input
+xna a ibn sna vss sky130_fd_pr__nfet_g5v0d10v5 w=44.8 l=4 ad=13 as=13 pd=91 ps=91 ; 14 uA, 8 from the pairs and 6 folded
+xrna sna vss vss sky130_fd_pr__res_high_po w=2 l=174.5 ; 28.6 kOhm, 0.1 % matching
+xnb b ibn snb vss sky130_fd_pr__nfet_g5v0d10v5 w=44.8 l=4 ad=13 as=13 pd=91 ps=91 ; as xna
+xrnb snb vss vss sky130_fd_pr__res_high_po w=2 l=174.5 ; as xrna
 
 * folded cascodes
-xca oa nbc a a sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 ; 5 uA, holds a near 1.3 V
-xcb ob nbc b b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 ; as xca
+xca oa nbc a a sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; 6 uA, holds a one diode above vss
+xcb ob nbc b b sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; as xca
 
 * cascoded loads, current set by the CMFB
-xla la cmp pla vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 ; 5 uA, 0 to 11 uA under the CMFB
-xlb lb cmp plb vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 ; as xla
-xrla vdda pla vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 0.5 V at 5 uA
-xrlb vdda plb vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as xrla
-xpca oa pbc la vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 ; 5 uA
-xpcb ob pbc lb vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 ; as xpca
+xla la cmp pla vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 6 uA, Vdsat 0.2 V
+xrla vdda pla vss sky130_fd_pr__res_high_po w=0.35 l=82.7 ; 0.5 V at 6 uA
+xlb lb cmp plb vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xla
+xrlb vdda plb vss sky130_fd_pr__res_high_po w=0.35 l=82.7 ; as xrla
+xpca oa pbc la vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; 6 uA
+xpcb ob pbc lb vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; as xpca
 
-* keep-alive sinks: with the cascodes cut off, oa and ob would float to vdda, starve the output tail and latch
-xka oa ibn ska vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 ; 0.5 uA, long for output resistance
-xrka ska vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; 0.5 V
-xkb ob ibn skb vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 ; as xka
-xrkb skb vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; as xrka
+* keep-alive sinks: with the cascodes cut off, oa and ob would float to vdda and latch the output stage
+xka oa ibn ska vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4 ps=4 ; 0.5 uA
+xrka ska vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; 0.15 V
+xkb ob ibn skb vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4 ps=4 ; as xka
+xrkb skb vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; as xrka
 
 * compensation
-xcca za vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, sets the loop crossing into R2
+xcca za vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, sets the loop crossing
 xccb zb vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as xcca
-xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=50 ; zero at 2 MHz against the pole of R2 and its node
+xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=50 ; zero against the r-node pole
 xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=50 ; as xrza
 
-* CMFB: two pairs against ocm, the ocm-side currents drive the load mirror
-xc1 vdda oa tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 ; 2 uA
-xc2 cmd ocm tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 ; as xc1
-xc3 vdda ob tc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 ; as xc1
-xc4 cmd ocm tc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 ; as xc1
-xct1 tc1 ibn stc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65 ; 4 uA tail, the loads span 0 to 11 uA
-xrct1 stc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 0.5 V
-xct2 tc2 ibn stc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65 ; as xct1
-xrct2 stc2 vss vss sky130_fd_pr__res_high_po w=0.35 l=125 ; as xrct1
-xrcm cmp cmd vss sky130_fd_pr__res_high_po w=0.35 l=2 ; splits the CMFB loop so a bench can read its current, 2 % of the diode impedance
-xmd cmp cmp pmd vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=1.5 as=1.5 pd=7 ps=7 ; 4 uA at balance, 3/4 of a load's W
-xrmd vdda pmd vss sky130_fd_pr__res_high_po w=0.35 l=133 ; 4/3 of xrla
+* CMFB: two NMOS pairs against ocm, the ocm-side currents drive the load diode
+xc1 vdda oa tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 2 uA, wide so tc1 keeps the tail in saturation
+xc2 cmd ocm tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xc1
+xc3 vdda ob tc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xc1
+xc4 cmd ocm tc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xc1
+xct1 tc1 ibn stc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.7 as=3.7 pd=27 ps=27 ; 4 uA
+xrct1 stc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.7 ; 0.15 V
+xct2 tc2 ibn stc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.7 as=3.7 pd=27 ps=27 ; as xct1
+xrct2 stc2 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.7 ; as xrct1
+xrcm cmp cmd vss sky130_fd_pr__res_high_po w=0.35 l=2 ; splits the CMFB loop so a bench can read its current
+xmd cmp cmp pmd vdda sky130_fd_pr__pfet_g5v0d10v5 w=10.6 l=2 ad=3.1 as=3.1 pd=22 ps=22 ; 4 uA at balance, 2/3 of a load
+xrmd vdda pmd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V at 4 uA
 
-* output stage: followers shift the gain stage down to the PMOS pair
-xfa vdda oa fa fa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 ; follower, puts fa near 0.45 V: room below for the pair's drive, above for its 0.6 V tail
-xfb vdda ob fb fb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 ; as xfa
-xfsa fa ibn sfa vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 ; about 1.5 uA sink, less degenerated than xb0
-xrfa sfa vss vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 0.2 V, leaves the follower room
-xfsb fb ibn sfb vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 ; as xfsa
-xrfb sfb vss vss sky130_fd_pr__res_high_po w=0.35 l=200 ; as xrfa
+* complementary output pairs: the N pair on oa and ob, the P pair through followers, drains crossed to the outputs
+xfa vdda oa fa fa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 ; follower, one Vgs down to the P pair
+xfsa fa ibn sfa vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; 1 uA
+xrfa sfa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.2 V
+xfb vdda ob fb fb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 ; as xfa
+xfsb fb ibn sfb vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; as xfsa
+xrfb sfb vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrfa
+xpoa ion fa sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; pushes into ion as oa falls
+xpob iop fb sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
+xnoa ion oa sn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; pulls from ion as oa rises, wide for a low Vgs
+xnob iop ob sn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnoa
+xtp sp pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17 ; copy of xpd
+xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=249.9 ; 0.6 V
+xtn sn ibn stn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; 2.4 uA, 1.2 uA standing in each output device
+xrtn stn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.24 V
+* the P tail copies the N tail through one diode, so Io+ + Io- = I(xtp) - I(xtn) stays near zero; xnra and xnrb
+* copy the N pair, so xnp sees the drain voltage of xtn, which sits close to triode
+xnra pd oa snr vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnoa
+xnrb pd ob snr vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnob, so the signal cancels on pd
+xnp snr ibn snp vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; same device and resistor as xtn
+xrnp snp vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrtn
+xpd pd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17 ; same device and resistor as xtp
+xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=249.9 ; as xrtp
 
-* balanced output pair, 1.25 uA a side (0.3 V on R2), degenerated for a low Gout
-xoa ion fa soa st sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 ; Io- branch
-xob iop fb sob st sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 ; Io+ branch
-xrda st soa vss sky130_fd_pr__res_high_po w=0.35 l=43 ; leg degeneration
-xrdb st sob vss sky130_fd_pr__res_high_po w=0.35 l=43 ; as xrda
-xot st pb spt vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=21 ps=21 ; 2.5 uA tail, W L 80 um2 for 1/f
-xrot vdda spt vss sky130_fd_pr__res_high_po w=0.35 l=240 ; 0.6 V, its noise reaches ion
-xop iop ibn sop vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=21 ps=21 ; 1.25 uA output sink, an eighth of xb0
-xrop sop vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 0.5 V, its noise reaches ion
-xon ion ibn son vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=21 ps=21 ; as xop
-xron son vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; as xrop
+* bias from ibn: every NMOS mirror at 0.3125 uA/um, L 4
+xb0 ibn ibn sb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; 10 uA diode
+xrb0 sb0 vss vss sky130_fd_pr__res_high_po w=1 l=121.8 ; 0.4 V
+xbt pt ibn sbt vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.7 as=3.7 pd=27 ps=27 ; 4 uA into the tail diode
+xrbt sbt vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.4 V
+xpt pt pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=65 ps=65 ; tail diode, half of xta
+xbc pbc ibn sbc vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=4 ad=1.9 as=1.9 pd=14 ps=14 ; 2 uA for the PMOS cascode bias
+xrbc sbc vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.4 V
+xpbc pbc pbc spbc vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; with xrpbc, puts pbc about 2.4 V under vdda
+xrpbc vdda spbc vss sky130_fd_pr__res_high_po w=0.35 l=400.5 ; 0.8 V, leaves the loads 0.35 V
+xpn nbc pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 2 uA for nbc
+xn1 nbc nbc n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=2.67 l=1 ad=0.8 as=0.8 pd=6 ps=6 ; cascode density, so a and b sit on n1
+xpo ocm pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 2 uA for ocm
+xro ocm n1 vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; ocm 0.4 V over n1, so oa and ob track the NMOS Vgs
+xn2 n1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17 ; 4 uA, n1 one Vgs up
 
-* bias from ibn, every NMOS mirror at the density of xb0 so the output sinks track the tail
-xb0 ibn ibn sb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=40 as=40 pd=161 ps=161 ; 10 uA diode, 0.125 uA/um
-xrb0 sb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 0.5 V
-xbp pb ibn sbp vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65 ; 4 uA into the PMOS diode, twice the tail so its noise halves there
-xrbp sbp vss vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 0.5 V
-xpb pb pb spb vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33 ; PMOS reference diode, 4 uA
-xrpb vdda spb vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.6 V like xrot
-xbc pbc ibn sbc vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33 ; 2 uA for the cascode bias
-xrbc sbc vss vss sky130_fd_pr__res_high_po w=0.35 l=250 ; 0.5 V
-xpbc pbc pbc spbc vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3 ; with xrpbc, puts the load drains 0.85 V under vdda
-xrpbc vdda spbc vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 0.8 V, leaves the loads 0.5 V
-xpo ocm pb spo vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 ; 2 uA for ocm, returned through xn2
-xrpo vdda spo vss sky130_fd_pr__res_high_po w=0.35 l=300 ; as xrot
-xro ocm n1 vss sky130_fd_pr__res_high_po w=0.35 l=300 ; ocm 0.6 V over n1, so the gain stage sits a fixed step above a and b
-xpn nbc pb spn vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 ; 2 uA for nbc
-xrpn vdda spn vss sky130_fd_pr__res_high_po w=0.35 l=300 ; as xrot
-xn1 nbc nbc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 ; gm/ID 12, puts a and b near 1.3 V
-xn2 n1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=1.25 as=1.25 pd=6 ps=6 ; 4 uA with xpo's, n1 near 1.1 V
-
-* wire-load estimates
-cwa a vss 5f
-cwb b vss 5f
-cwoa oa vss 3f
-cwob ob vss 3f
-cwfa fa vss 2f
-cwfb fb vss 2f
-cwst st vss 2f
-cwrep rep vss 3f
-cwcmp cmp vss 3f
-cwnb ibn vss 3f
+* drawn in layout/core.py: the wire loads come from the extraction
 .ends ddofa

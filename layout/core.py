@@ -2,6 +2,7 @@
 """Drawn core of OVARC for sky130: rpair_r1 and ddofa, written as GDS by gdstk."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -33,7 +34,7 @@ SMALLEST = {"li": 0.17, "met1": 0.29, "met2": 0.29, "met3": 0.5, "met4": 0.5}
 # device rules, g5v0d10v5
 CONTACT, CONTACT_SPACE = 0.17, 0.17
 END = 0.29  # source or drain column: 0.06 to the contact, the contact, 0.06 to the gate
-HEAD = 0.44  # poly beyond the diffusion that holds a row of gate contacts
+HEAD = 0.485  # poly beyond the diffusion that holds a row of gate contacts, 0.235 clear of it
 ENDCAP = 0.13
 
 
@@ -85,6 +86,10 @@ class Sheet:
         self.box(layer, x0, y0, x0 + width, y1)
         self.box(layer, x1 - width, y0, x1, y1)
 
+    def polygons(self, shapes):
+        for shape in shapes:
+            self.cell.add(shape)
+
     def label(self, layer, text, x, y):
         number, _ = LAYERS[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=LABEL_TYPE))
@@ -135,50 +140,61 @@ def centre(area):
     return ((area[0] + area[2]) / 2, (area[1] + area[3]) / 2)
 
 
-class Mos:
-    """Where a drawn transistor's terminals are: met1 over each source and drain column, li over the gate head."""
+class Pin:
+    """A terminal as met1 that a wire can leave from its top edge."""
 
-    def __init__(self, diffusion, columns, gate, extent):
-        self.diffusion, self.columns, self.gate, self.extent = diffusion, columns, gate, extent
+    def __init__(self, net, area):
+        self.net, self.area = net, area
 
 
-def mos(sheet, x, y, kind, width, length, fingers=1, head="top", metal=True):
-    """A g5v0d10v5 transistor with its fingers side by side, channel length along x, from its lower left corner.
-    The columns alternate source and drain from the left. The gate head is a poly contact row joined by li."""
-    finger = snap(width / fingers)
+class Strip:
+    def __init__(self, columns, gates, heads, extent):
+        self.columns, self.gates, self.heads, self.extent = columns, gates, heads, extent
+
+    @property
+    def pins(self):
+        return self.columns + self.gates
+
+
+def strip(sheet, x, y, kind, finger, length, gates, columns, pads=True):
+    """g5v0d10v5 fingers of one size in a single diffusion, channel length along x, gate heads on top.
+    gates names the net of each finger and columns the net of each source or drain column, from the left.
+    A head of li joins each run of fingers on one gate net, and pads=True puts a met1 pad on it."""
+    fingers = len(gates)
     pitch = END + length
     right = x + fingers * pitch + END
     diffusion = sheet.box("diff", x, y, right, y + finger)
-    implant = "nsdm" if kind == "n" else "psdm"
-    sheet.box(implant, *grown(diffusion, 0.125))
+    sheet.box("nsdm" if kind == "n" else "psdm", *grown(diffusion, 0.125))
     if kind == "n":
         sheet.box("hvntm", *grown(diffusion, 0.185))
 
-    columns = []
-    for index in range(fingers + 1):
+    pins, gate_pins = [], []
+    for index, net in enumerate(columns):
         left = x + index * pitch
         placed = sheet.cuts("licon", (left + 0.06, y + 0.075, left + 0.23, y + finger - 0.075), CONTACT, CONTACT_SPACE)
-        strip = sheet.box("li", placed[0], min(placed[1] - 0.08, y), placed[2], max(placed[3] + 0.08, y + finger))
-        if metal:
-            placed = sheet.cuts("mcon", strip, 0.17, 0.19)
-            columns.append(sheet.box("met1", placed[0] - 0.03, placed[1] - 0.06, placed[2] + 0.03, placed[3] + 0.06))
-        else:
-            columns.append(strip)
+        column = sheet.box("li", placed[0], min(placed[1] - 0.08, y), placed[2], max(placed[3] + 0.08, y + finger))
+        placed = sheet.cuts("mcon", column, 0.17, 0.19)
+        pins.append(Pin(net, sheet.box("met1", placed[0] - 0.03, placed[1] - 0.06, placed[2] + 0.03, placed[3] + 0.06)))
 
-    up = head == "top"
-    edge = y + finger if up else y
-    sign = 1 if up else -1
-    row = sorted((edge + sign * 0.19, edge + sign * 0.36))
-    far = edge + sign * HEAD
+    row = (y + finger + 0.235, y + finger + 0.405)
     for index in range(fingers):
         left = x + index * pitch + END
-        sheet.box("poly", left, y - ENDCAP if up else far, left + length, far if up else y + finger + ENDCAP)
+        sheet.box("poly", left, y - ENDCAP, left + length, y + finger + HEAD)
         sheet.cuts("licon", (left + 0.08, row[0], left + length - 0.08, row[1]), CONTACT, CONTACT_SPACE)
-    first, last = x + END, right - END
-    sheet.box("npc", first - 0.02, row[0] - 0.1, last + 0.02, row[1] + 0.1)
-    gate = sheet.box("li", first, row[0], last, row[1])
-    extent = around([grown(diffusion, 0.185), (first, y - ENDCAP, last, far) if up else (first, far, last, y + finger + ENDCAP)])
-    return Mos(diffusion, columns, gate, extent)
+    sheet.box("npc", x + END - 0.02, row[0] - 0.1, right - END + 0.02, row[1] + 0.1)
+
+    heads, first = [], 0
+    for index in range(1, fingers + 1):
+        if index == fingers or gates[index] != gates[first]:
+            left = x + first * pitch + END
+            heads.append(sheet.box("li", left, row[0], x + (index - 1) * pitch + END + length, row[1]))
+            if pads:
+                middle = left + length / 2
+                sheet.box("mcon", middle - 0.085, row[0], middle + 0.085, row[1])
+                gate_pins.append(Pin(gates[first], sheet.box("met1", middle - 0.145, row[0] - 0.06, middle + 0.145, row[1] + 0.06)))
+            first = index
+    extent = around([grown(diffusion, 0.185), (x, y - ENDCAP, right, y + finger + HEAD + 0.06)])
+    return Strip(pins, gate_pins, heads, extent)
 
 
 def tap(sheet, area, kind, metal=True):
@@ -186,27 +202,35 @@ def tap(sheet, area, kind, metal=True):
     sheet.box("tap", *area)
     sheet.box("psdm" if kind == "p" else "nsdm", *grown(area, 0.125))
     inner = grown(area, -0.06)
-    sheet.cuts("licon", inner, CONTACT, CONTACT_SPACE)
+    x0, y0, x1, y1 = area
+    along = (x0 + 0.2, y0 + 0.085, x1 - 0.2, y1 - 0.085) if x1 - x0 > y1 - y0 else (x0 + 0.085, y0 + 0.2, x1 - 0.085, y1 - 0.2)
+    sheet.cuts("licon", along, CONTACT, CONTACT_SPACE)
     sheet.box("li", *inner)
     if metal:
-        sheet.cuts("mcon", inner, 0.17, 0.19)
+        sheet.cuts("mcon", along, 0.17, 0.19)
         sheet.box("met1", *grown(inner, 0.03))
 
 
-def tap_ring(sheet, outer, kind, width=0.34):
-    """A closed tap ring with li and met1 all round. The side strips keep their contacts clear of the corners."""
+def tap_ring(sheet, outer, kind, width=0.34, metal="all"):
+    """A closed tap ring with li all round, and met1 all round or on the bottom side only (metal="bottom"), so that
+    met1 can cross the other sides. The side strips keep their contacts clear of the corners."""
     x0, y0, x1, y1 = outer
     implant = "psdm" if kind == "p" else "nsdm"
     sheet.ring("tap", outer, width)
     sheet.ring(implant, grown(outer, 0.125), width + 0.25)
     sheet.ring("li", grown(outer, -0.06), width - 0.12)
-    sheet.ring("met1", grown(outer, -0.03), width - 0.06)
+    if metal == "all":
+        sheet.ring("met1", grown(outer, -0.03), width - 0.06)
+    else:
+        sheet.box("met1", x0 + 0.03, y0 + 0.03, x1 - 0.03, y0 + width - 0.03)
     inset = 0.085
-    for area in ((x0 + 0.25, y0 + inset, x1 - 0.25, y0 + width - inset), (x0 + 0.25, y1 - width + inset, x1 - 0.25, y1 - inset),
-                 (x0 + inset, y0 + width + 0.25, x0 + width - inset, y1 - width - 0.25),
-                 (x1 - width + inset, y0 + width + 0.25, x1 - inset, y1 - width - 0.25)):
+    sides = ((x0 + 0.25, y0 + inset, x1 - 0.25, y0 + width - inset), (x0 + 0.25, y1 - width + inset, x1 - 0.25, y1 - inset),
+             (x0 + inset, y0 + width + 0.25, x0 + width - inset, y1 - width - 0.25),
+             (x1 - width + inset, y0 + width + 0.25, x1 - inset, y1 - width - 0.25))
+    for index, area in enumerate(sides):
         sheet.cuts("licon", area, CONTACT, CONTACT_SPACE)
-        sheet.cuts("mcon", area, 0.17, 0.19)
+        if metal == "all" or index == 0:
+            sheet.cuts("mcon", area, 0.17, 0.19)
 
 
 def isolated_well(sheet, inner, rails):
@@ -249,26 +273,22 @@ def rpair_r1(devices):
     rows = {}
     for index, name in enumerate(order):
         y = index * pitch
+        rows[name or f"dummy{index}"] = unit = strip(sheet, 0, y, "n", width, length, ["vg"], ["vcm", "drain"], pads=False)
         if name is None:
-            head = "bottom" if index == 0 else "top"
-            unit = mos(sheet, 0, y, "n", width, length, head=head)
             # dummy: gate, source and drain on vcm through li
-            low, high = (unit.gate[1], y + width / 2) if head == "bottom" else (y + width / 2, unit.gate[3])
-            sheet.box("li", 0.06, low, 0.23, high)
-            sheet.box("li", right_column + 0.06, low, right_column + 0.23, high)
-            sheet.box("li", 0.06, unit.gate[1], right_column + 0.23, unit.gate[3])
-        else:
-            unit = mos(sheet, 0, y, "n", width, length, head="top")
-        rows[name or f"dummy{index}"] = unit
+            head = unit.heads[0]
+            sheet.box("li", 0.06, y + width / 2, 0.23, head[3])
+            sheet.box("li", right_column + 0.06, y + width / 2, right_column + 0.23, head[3])
+            sheet.box("li", 0.06, head[1], right_column + 0.23, head[3])
 
     # vcm on the left column of every row
-    bottom, top = rows["dummy0"].columns[0], rows[f"dummy{len(order) - 1}"].columns[0]
+    bottom, top = rows["dummy0"].columns[0].area, rows[f"dummy{len(order) - 1}"].columns[0].area
     vcm_bar = sheet.box("met1", bottom[0], bottom[1], top[2], top[3])
 
     # drains out to the right: p on met2 to the top edge, n on met2 to the bottom edge
     p_x, n_x = right_column + 1.0, right_column + 1.8
     for name, x in (("xa1", p_x), ("xa2", p_x), ("xb1", n_x), ("xb2", n_x)):
-        column = rows[name].columns[1]
+        column = rows[name].columns[1].area
         y = centre(column)[1]
         sheet.box("met1", column[0], y - 0.16, x + 0.16, y + 0.16)
         sheet.via((x - 0.16, y - 0.16, x + 0.16, y + 0.16), "met1", "met2")
@@ -276,7 +296,7 @@ def rpair_r1(devices):
     # gates: a pad on each head, joined on met2 up the middle
     gate_x = END + length / 2
     for name in ("xa1", "xb1", "xb2", "xa2"):
-        head = rows[name].gate
+        head = rows[name].heads[0]
         y = centre(head)[1]
         sheet.cuts("mcon", (gate_x - 0.3, head[1], gate_x + 0.3, head[3]), 0.17, 0.19)
         sheet.box("met1", gate_x - 0.4, y - 0.16, gate_x + 0.4, y + 0.16)
@@ -289,8 +309,8 @@ def rpair_r1(devices):
     edge = isolated_well(sheet, inner, ("vcm", "vdda", "vss"))
     sheet.box("hvi", *grown(edge, 0.5))
 
-    heads = [centre(rows[name].gate)[1] for name in ("xa1", "xb1", "xb2", "xa2")]
-    drains = {name: centre(rows[name].columns[1])[1] for name in ("xa1", "xb1", "xb2", "xa2")}
+    heads = [centre(rows[name].heads[0])[1] for name in ("xa1", "xb1", "xb2", "xa2")]
+    drains = {name: centre(rows[name].columns[1].area)[1] for name in ("xa1", "xb1", "xb2", "xa2")}
     sheet.box("met2", gate_x - 0.15, min(heads) - 0.16, gate_x + 0.15, edge[3])
     sheet.box("met2", p_x - 0.15, min(drains["xa1"], drains["xa2"]) - 0.16, p_x + 0.15, edge[3])
     sheet.box("met2", n_x - 0.15, edge[1], n_x + 0.15, max(drains["xb1"], drains["xb2"]) + 0.16)
@@ -300,14 +320,321 @@ def rpair_r1(devices):
     return sheet.cell
 
 
+# ddofa
+
+PORTS = ["v1", "v2", "v3", "v4", "iop", "ion", "ibn", "vdda", "vss"]
+RAILS = ["vdda", "vss"]
+SEGMENT = 50.0  # longest resistor segment
+RESISTOR_GAP = 0.48
+TRACK_PITCH = 0.5
+SPINE_PITCH = 1.0
+
+# fingers of the larger devices; the rest are drawn as one
+FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xla": 2, "xlb": 2, "xmd": 2, "xpn": 2, "xpo": 2, "xpoa": 2, "xpob": 2,
+           "xna": 4, "xnb": 4, "xb0": 4, "xc1": 2, "xc2": 2, "xc3": 2, "xc4": 2, "xct1": 2, "xct2": 2,
+           "xnoa": 2, "xnob": 2, "xnra": 2, "xnrb": 2}
+
+# placement, each band from the left; the bands are stacked from the bottom with a wiring channel above each
+RESISTORS = ["xrza", "xrka", "xrla", "xrct1", "xrfa", "xrtn", "xrtp", "xrna", "xrnb", "xrpd", "xrnp", "xrb0", "xrbt",
+             "xrbc", "xrcm", "xrmd", "xrpbc", "xro", "xrfb", "xrct2", "xrlb", "xrkb", "xrzb"]
+SINKS = ["xka", "xna", "xb0", "xnb", "xkb", "xc1", "xc2", "xct1", "xct2", "xc4", "xc3"]
+OUTPUTS = ["xfsa", "xnoa", "xnra", "xtn", "xbt", "xbc", "xn2", "xnp", "xnrb", "xnob", "xfsb"]
+ISOLATED = ["xfa", "xca", "xn1", "xcb", "xfb"]
+LOADS = ["xla", "xpca", "xta", "xpt", "xtb", "xpcb", "xlb", "xtp", "xpn", "xpo", "xpd", "xpbc", "xmd"]
+# input pairs: each pair ABBA in its own n-well, the two wells stacked so that a and b share one centroid
+PAIR_B = ("xm4", "xm3")
+PAIR_A = ("xm1", "xm2")
+OUTPUT_PAIR = ["xpoa", "xpob"]
+
+
+class Band:
+    """One row of devices drawn at the origin: its sheet, the pins that leave upward, the rail strips that
+    run out to the right, and the least room wanted above it."""
+
+    def __init__(self, sheet, pins, rails, room=1.0):
+        self.sheet, self.pins, self.rails, self.room = sheet, pins, rails, room
+        (self.left, self.bottom), (self.right, self.top) = sheet.cell.bounding_box()
+
+
+def transistor(sheet, x, y, name, devices):
+    """One device as a strip of its own, source in the first column."""
+    (drain, gate, source, _), _, values = devices[name]
+    count = FINGERS.get(name, 1)
+    columns = [source if index % 2 == 0 else drain for index in range(count + 1)]
+    kind = "p" if "pfet" in devices[name][1] else "n"
+    return strip(sheet, x, y, kind, snap(values["w"] / count), values["l"], [gate] * count, columns)
+
+
+def tied(sheet, pins, net, strip_top):
+    """Run every column on net down to the tap strip whose met1 ends at strip_top."""
+    for pin in pins:
+        if pin.net == net and pin.area[1] > strip_top:
+            sheet.box("met1", pin.area[0], strip_top - 0.05, pin.area[2], pin.area[1] + 0.05)
+
+
+def transistor_band(name, kind, names, devices, tie):
+    sheet, pins, x = Sheet(name), [], 0.0
+    base = 0.34 + 1.0
+    for instance in names:
+        body = devices[instance][0][3]
+        if body != tie:
+            sys.exit(f"{instance} has its body on {body}, not on the {tie} of band {name}")
+        unit = transistor(sheet, x, base, instance, devices)
+        pins += unit.pins
+        x = unit.extent[2] + (1.2 if kind == "n" else 1.0)
+    width = x - 1.0
+    tap(sheet, (0, 0, width, 0.34), "p" if kind == "n" else "n")
+    tied(sheet, pins, tie, 0.31)
+    if kind == "p":
+        sheet.box("nwell", -0.5, -0.45, width + 0.5, base + max(devices[n][2]["w"] / FINGERS.get(n, 1) for n in names) + 0.4)
+    return Band(sheet, [pin for pin in pins if pin.net != tie], [(tie, 0.17, width)])
+
+
+def pair_band(name, pair, devices, extra=()):
+    """An input pair as one diffusion, ABBA, between dummies, in an n-well on the pair's source with its tap below.
+    extra places more devices in n-wells of their own to the right."""
+    sheet, pins = Sheet(name), []
+    first, second = pair
+    (drain_a, gate_a, source, _), _, values = devices[first]
+    (drain_b, gate_b, source_b, _), _, values_b = devices[second]
+    if source != source_b or (values["w"], values["l"]) != (values_b["w"], values_b["l"]):
+        sys.exit(f"{first} and {second} must share their source and size")
+    finger, length = snap(values["w"] / 2), values["l"]
+    base = 0.34 + 1.0
+    dummy = strip(sheet, 0, base, "p", finger, length, [source], [source, source])
+    x = dummy.extent[2] + 0.3
+    unit = strip(sheet, x, base, "p", finger, length, [gate_a, gate_b, gate_b, gate_a], [drain_a, source, drain_b, source, drain_a])
+    x = unit.extent[2] + 0.3
+    other = strip(sheet, x, base, "p", finger, length, [source], [source, source])
+    pins = dummy.pins + unit.pins + other.pins
+    width = other.extent[2]
+    sheet.box("psdm", 0, base - 0.125, width, base + finger + 0.125)
+    tap(sheet, (0, 0, width, 0.34), "n")
+    tied(sheet, pins, source, 0.31)
+    sheet.box("nwell", -0.5, -0.45, width + 0.5, base + finger + 0.4)
+
+    x = width + 0.5 + 2.5
+    if extra:
+        start = x
+        well = devices[extra[0]][0][3]
+        for instance in extra:
+            if devices[instance][0][3] != well:
+                sys.exit(f"{instance} must share the n-well of {extra[0]}")
+            unit = transistor(sheet, x, base, instance, devices)
+            pins += unit.pins
+            x = unit.extent[2] + 1.0
+        tap(sheet, (start, 0, x - 1.0, 0.34), "n")
+        tied(sheet, pins, well, 0.31)
+        tallest = max(devices[n][2]["w"] / FINGERS.get(n, 1) for n in extra)
+        sheet.box("nwell", start - 0.5, -0.45, x - 0.5, base + tallest + 0.4)
+    return Band(sheet, pins, [], room=2.5)
+
+
+def isolated_band(name, names, devices):
+    """NMOS whose body is their source, each in a p-well island of its own, the islands side by side in one deep n-well."""
+    sheet, pins, holes, x = Sheet(name), [], [], 0.0
+    for instance in names:
+        (_, _, source, body), _, _ = devices[instance]
+        if body != source:
+            sys.exit(f"{instance} has its body on {body}, not on its source")
+        ring_left = x + 0.5
+        left = ring_left + 0.34 + 0.6 + 0.185
+        unit = transistor(sheet, left, 0.0, instance, devices)
+        inner = grown(unit.extent, 0.6)
+        ring = grown(inner, 0.34)
+        tap_ring(sheet, ring, "p", metal="bottom")
+        tied(sheet, unit.pins, body, ring[1] + 0.31)
+        pins += unit.pins
+        holes.append(grown(ring, 0.5))
+        x = holes[-1][2] + 1.5
+    hull = around(holes)
+    sheet.box("dnwell", *grown(hull, 1.03))
+    outer = grown(hull, 1.43)
+    well = gdstk.rectangle(outer[:2], outer[2:])
+    pits = [gdstk.rectangle(hole[:2], hole[2:]) for hole in holes]
+    sheet.polygons(gdstk.boolean(well, pits, "not", layer=LAYERS["nwell"][0], datatype=LAYERS["nwell"][1]))
+    ring = grown(hull, 0.545 + 0.34)
+    tap_ring(sheet, ring, "n", metal="bottom")
+    return Band(sheet, pins, [("vdda", ring[1] + 0.17, ring[2])], room=5.5)
+
+
+def resistor(sheet, x, y, width, length, ends):
+    """res_high_po of the given body length as an even number of equal segments side by side, joined in series
+    through li at alternate ends so that both terminals come out on top. Returns the pins and the right edge."""
+    count = max(2, 2 * math.ceil(length / (2 * SEGMENT)))
+    segment = snap(length / count)
+    pitch = width + RESISTOR_GAP
+    slots = max(1, int((width - 0.16 + 0.52 + 1e-6) // 0.71))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    heads = []
+    for index in range(count):
+        left = x + index * pitch
+        top = y + 2 * 2.08 + segment
+        sheet.box("poly", left, y, left + width, top)
+        sheet.box("poly_resistor", left, y + 2.08, left + width, top - 2.08)
+        first = snap(left + (width - span) / 2)
+        for bottom in (y + 0.08, top - 2.08):
+            for slot in range(slots):
+                sheet.box("licon", first + slot * 0.71, bottom, first + slot * 0.71 + 0.19, bottom + 2.0)
+        heads.append((sheet.box("li", left, y, left + width, y + 2.16), sheet.box("li", left, top - 2.16, left + width, top)))
+    for index in range(count - 1):
+        side = index % 2 == 1
+        sheet.box("li", heads[index][side][0], heads[index][side][1], heads[index + 1][side][2], heads[index][side][3])
+    pins = []
+    for net, head in zip(ends, (heads[0][1], heads[-1][1])):
+        placed = sheet.cuts("mcon", grown(head, -0.06), 0.17, 0.19)
+        pins.append(Pin(net, sheet.box("met1", placed[0] - 0.03, placed[1] - 0.06, placed[2] + 0.03, placed[3] + 0.06)))
+    return pins, x + count * pitch - RESISTOR_GAP
+
+
+def resistor_band(name, names, devices):
+    sheet, pins, x = Sheet(name), [], 0.0
+    base = 0.34 + 1.5
+    for instance in names:
+        (first, second, body), _, values = devices[instance]
+        if body != "vss":
+            sys.exit(f"{instance} has its body on {body}; the resistors sit on the substrate")
+        more, right = resistor(sheet, x, base, values["w"], values["l"], (first, second))
+        pins += more
+        x = right + RESISTOR_GAP
+    width = x - RESISTOR_GAP
+    high = max(pin.area[3] for pin in pins) + 0.1
+    sheet.box("rpm", -0.2, base - 0.2, width + 0.2, high + 0.2)
+    sheet.box("psdm", -0.11, base - 0.11, width + 0.11, high + 0.11)
+    sheet.box("npc", -0.095, base - 0.095, width + 0.095, high + 0.095)
+    tap(sheet, (0, 0, width, 0.34), "p")
+    return Band(sheet, pins, [("vss", 0.17, width)])
+
+
+def mim(sheet, x, y, width, length):
+    """cap_mim_m3_1: the top plate reaches met4 through via3 over it, the bottom plate (met3) a met4 strip at its right.
+    Returns both met4 areas."""
+    plate = sheet.box("capm", x, y, x + width, y + length)
+    sheet.box("met3", x - 0.2, y - 0.2, x + width + 1.66, y + length + 0.2)
+    sheet.cuts("via3", grown(plate, -0.4), 0.2, 0.2)
+    top = sheet.box("met4", *grown(plate, -0.195))
+    sheet.cuts("via3", (x + width + 1.3, y, x + width + 1.5, y + length), 0.2, 0.2)
+    bottom = sheet.box("met4", x + width + 1.16, y - 0.14, x + width + 1.64, y + length + 0.14)
+    return top, bottom
+
+
+def ddofa(devices):
+    """Bands of devices stacked with a wiring channel above each. Every pin leaves upward on met1 to a met2 track of
+    its net in the channel above, and nets that reach more than one channel meet on a met3 spine of their own."""
+    bands = [resistor_band("resistors", RESISTORS, devices),
+             transistor_band("outputs", "n", OUTPUTS, devices, "vss"),
+             transistor_band("sinks", "n", SINKS, devices, "vss"),
+             isolated_band("isolated", ISOLATED, devices),
+             pair_band("pair_b", PAIR_B, devices, OUTPUT_PAIR),
+             pair_band("pair_a", PAIR_A, devices),
+             transistor_band("loads", "p", LOADS, devices, "vdda")]
+    drawn = {pin.net for band in bands for pin in band.pins} | {net for band in bands for net, *_ in band.rails}
+    placed = set(RESISTORS + SINKS + OUTPUTS + ISOLATED + LOADS + OUTPUT_PAIR) | set(PAIR_A + PAIR_B)
+    missing = [name for name, (_, model, _) in devices.items() if name not in placed and "mim" not in model]
+    if missing:
+        sys.exit(f"ddofa: no place for {', '.join(missing)}")
+
+    caps = [(name, nodes, values) for name, (nodes, model, values) in devices.items() if "mim" in model]
+    if len(caps) != 2:
+        sys.exit("ddofa: two compensation caps expected")
+
+    channels = [sorted({pin.net for pin in band.pins}, key=lambda net: min(pin.area[0] for pin in band.pins if pin.net == net))
+                for band in bands]
+    reach = {}
+    for index, nets in enumerate(channels):
+        for net in nets:
+            reach.setdefault(net, set()).add(index)
+    spines = list(PORTS) + sorted(net for net in reach if net not in PORTS and len(reach[net]) > 1)
+    spines += sorted({nodes[0] for _, nodes, _ in caps} - set(spines))
+    for net in PORTS:
+        if net not in drawn:
+            sys.exit(f"ddofa: port {net} reaches nothing")
+    # each spine near the middle of its pins; those that reach the caps' straps or the resistors' tap stay right of them
+    xs = {net: [] for net in spines}
+    for band in bands:
+        for pin in band.pins:
+            if pin.net in xs:
+                xs[pin.net].append(centre(pin.area)[0])
+    clear = bands[0].right + 2.0
+    wanted = {net: clear if net in ("vss", *(nodes[0] for _, nodes, _ in caps)) or not xs[net] else sorted(xs[net])[len(xs[net]) // 2]
+              for net in spines}
+    spine_x, last = {}, -math.inf
+    for net in sorted(spines, key=lambda net: wanted[net]):
+        spine_x[net] = last = snap(max(wanted[net], last + SPINE_PITCH))
+
+    top = Sheet("ddofa")
+    spans = {net: [] for net in spines}
+    y = 0.0
+    for index, band in enumerate(bands):
+        shift = y - band.bottom
+        for polygon in band.sheet.cell.polygons:
+            top.cell.add(polygon.copy().translate(0, shift))
+        band_top = band.top + shift
+        for net, height, right in band.rails:
+            level = height + shift
+            top.box("met1", right - 0.3, level - 0.14, spine_x[net] + 0.16, level + 0.14)
+            top.via((spine_x[net] - 0.16, level - 0.14, spine_x[net] + 0.16, level + 0.14), "met1", "met3")
+            spans[net].append(level)
+        if index == 0:
+            cap_zone = (band.left, band.bottom + shift, band.right, band_top)
+
+        # channel above the band
+        floor = band_top + 0.6
+        tracks = {net: snap(floor + 0.25 + order * TRACK_PITCH) for order, net in enumerate(channels[index])}
+        for pin in band.pins:
+            middle = snap(centre(pin.area)[0])
+            level = tracks[pin.net]
+            top.box("met1", middle - 0.115, pin.area[3] + shift - 0.05, middle + 0.115, level + 0.16)
+            top.via((middle - 0.16, level - 0.16, middle + 0.16, level + 0.16), "met1", "met2")
+        for net, level in tracks.items():
+            xs = [snap(centre(pin.area)[0]) for pin in band.pins if pin.net == net]
+            if net in spine_x:
+                xs.append(spine_x[net])
+                top.via((spine_x[net] - 0.16, level - 0.16, spine_x[net] + 0.16, level + 0.16), "met2", "met3")
+                spans[net].append(level)
+            top.box("met2", min(xs) - 0.16, level - 0.1, max(xs) + 0.16, level + 0.1)
+            # pads that nearly touch are joined, since the notch between them breaks the met2 spacing
+            xs.sort()
+            for one, other in zip(xs, xs[1:]):
+                if 0 < other - one < 0.8:
+                    top.box("met2", one, level - 0.16, other, level + 0.16)
+        y = max(floor + 0.25 + len(tracks) * TRACK_PITCH + 0.4, band_top + band.room)
+
+    # compensation caps over the resistors: the left one's straps run out below the plates, the right one's above
+    low = cap_zone[1] + (cap_zone[3] - cap_zone[1] - max(values["l"] for *_, values in caps)) / 2
+    x = cap_zone[0] + 2.0
+    for (_, (plate_net, bottom_net), values), below in zip(caps, (True, False)):
+        plate, rail = mim(top, x, low, values["w"], values["l"])
+        bottom, high = low - 0.2, low + values["l"] + 0.2
+        straps = ((plate_net, plate[0] + 1.0, bottom - 3.0 if below else high + 3.0, plate),
+                  (bottom_net, rail[0], bottom - 1.5 if below else high + 1.5, rail))
+        for net, start, level, area in straps:
+            edge_y = area[1] if below else area[3]
+            top.box("met4", start, min(edge_y, level - 0.25), start + 0.5, max(edge_y, level + 0.25))
+            top.box("met4", start, level - 0.25, spine_x[net] + 0.25, level + 0.25)
+            top.via((spine_x[net] - 0.15, level - 0.15, spine_x[net] + 0.15, level + 0.15), "met3", "met4")
+            spans[net].append(level)
+        x = rail[2] + 3.0
+
+    ceiling = y + 1.0
+    for net, levels in spans.items():
+        high = ceiling if net in PORTS else max(levels) + 0.25
+        top.box("met3", spine_x[net] - 0.15, min(levels) - 0.25, spine_x[net] + 0.15, high)
+        if net in PORTS:
+            top.label("met3", net, spine_x[net], ceiling - 0.2)
+    (x0, y0), (x1, y1) = top.cell.bounding_box()
+    top.box("hvi", x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
+    return top.cell
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
-    parser.add_argument("cells", nargs="*", default=["rpair_r1"])
+    parser.add_argument("cells", nargs="*", default=["rpair_r1", "ddofa"])
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    makers = {"rpair_r1": (rpair_r1, "cells/rpair.spice")}
+    makers = {"rpair_r1": (rpair_r1, "cells/rpair.spice"), "ddofa": (ddofa, "cells/ddofa.spice")}
     for name in args.cells:
         make, netlist = makers[name]
         library = gdstk.Library(name, unit=1e-6, precision=1e-9)

@@ -79,6 +79,7 @@ about two hours, beyond CI's limit. Shortening the THD run is listed with the ot
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits (`tune.spice` is written by `tools/gen_tune.py`) |
 | `rtl/` | the calibration SAR and its d_cosim wrapper |
+| `layout/` | the drawn core's gdstk script and its picture script (see `doc/layout.md`) |
 | `tb/` | ngspice testbenches, their post scripts and the SAR's SystemVerilog benches |
 | `ovarc/` | measurement code (THD, f0 and Q, noise, gain, settling) |
 | `tests/` | pytest cases, inputs in `tests/cases/` |

@@ -1,0 +1,75 @@
+# Drawn core
+
+The drawn core is DDOFA1 of the + half (`ddofa`) with its R1 pair (`rpair_r1`). Both cells are written by
+`layout/core.py` with gdstk, which reads every W, L and resistor size from `cells/ddofa.spice` and
+`cells/rpair.spice`, so a resize only needs `make layout` again. Placement and wiring are written by hand in the
+script. `make pex` extracts both cells through `signoff extract signoff/core.toml` into `build/extracted/`.
+Neither the GDS nor the extraction is kept in git.
+
+![Drawn core](core_layout.png)
+
+The picture is generated from the GDS by `layout/plot.py` (`make doc/core_layout.png`): `ddofa` on the left,
+`rpair_r1` on the right.
+
+## rpair_r1
+
+The four R2 units run as horizontal strips, all with their channel in the same direction and vcm on the left,
+in the order xa1, xb1, xb2, xa2 from the bottom, so both halves share one centroid. A dummy strip with gate,
+source and drain on vcm sits above and below. The strips sit in one isolated p-well, tied to vcm by its own tap
+ring, inside the deep n-well, whose n-well ring and tap go to vdda. A substrate ring on vss surrounds it. vg, p
+and n leave on met2 to the top and bottom edges.
+
+The schematic no longer carries the well capacitors. Magic extracts them from the drawn wells at 0.12 fF/um2,
+which gives less than the old estimates:
+
+| Junction | Estimate (removed) | Extracted |
+|---|---|---|
+| isolated p-well to deep n-well (vcm to vdda) | 50 fF | 42.3 fF |
+| deep n-well to substrate (vdda to vss) | 70 fF | 55.9 fF |
+
+## ddofa
+
+The DDOFA is drawn as seven bands stacked from the bottom, each with a wiring channel above it:
+
+| Band | Contents |
+|---|---|
+| resistors | every res_high_po, in even numbers of segments of at most 50 um joined through li, so both ends come out on top; the two compensation MIMs sit over them |
+| outputs | output pairs, followers' sinks, their replicas and the bias mirrors, body on vss |
+| sinks | folding sinks, keep-alive sinks, CMFB pairs and tails, the bias diode |
+| isolated | xfa, xca, xn1, xcb and xfb, each in a p-well island on its own source, the islands in one deep n-well |
+| pair_b | xm4 and xm3 as one diffusion, ABBA, between dummies, in the n-well on sb; xpoa and xpob in the n-well on sp |
+| pair_a | xm1 and xm2 the same way in the n-well on sa |
+| loads | every PMOS with its body on vdda |
+
+The two input pairs are stacked with the same x, so the devices on a (xm1 and xm4) and on b (xm2 and xm3) share
+one centroid, as do the two devices of each pair. Every pin leaves upward on met1 to a met2 track of its net in
+the channel above. A net that appears in more than one channel, and every port, gets a met3 spine placed near
+the middle of its pins. The ports are labelled on their spines at the top edge. The MIM straps run on met4 to
+their spines right of the resistors.
+
+Splitting a resistor adds one head per segment, about 0.9 kOhm each at W 0.35 um, so the extracted resistors
+read up to 2 % above the schematic (xrpbc, ten segments). LVS merges the segments and compares the summed length.
+
+## Results
+
+From `signoff run signoff/core.toml` (extracted layout unless marked):
+
+| Check | rpair_r1 | ddofa |
+|---|---|---|
+| DRC, KLayout deck and Magic full rules | clean | clean |
+| LVS | 4 devices, 6 ports match | 71 devices, 9 ports match |
+| Area | 530 um2 | 23,229 um2 |
+| Extracted wiring capacitance | 114.5 fF | 1342 fF |
+
+The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair
+trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm.
+
+| Corner | Phase margin, extracted | Phase margin, schematic | DC port tracking error, extracted |
+|---|---|---|---|
+| tt | 35.5 deg | 44.7 deg | -0.43 mV |
+| ss_cold | 23.8 deg | 32.2 deg | -0.72 mV |
+| ff_cold | 33.3 deg | 43.8 deg | -0.56 mV |
+
+The row asks for 55 deg and is listed in `signoff/pending`. The loop crosses near 20 MHz in this connection, so
+a few tens of femtofarads matter. With every extracted wiring capacitor removed the tt figure returns to 45.0 deg,
+and most of the loss is on a and b (about 5 deg) and on sa and sb (about 5 deg, the pair wells included).
