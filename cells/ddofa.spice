@@ -36,11 +36,11 @@ xrka ska vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; 0.15 V
 xkb ob ibn skb vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4 ps=4 ; as xka
 xrkb skb vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; as xrka
 
-* compensation
-xcca za vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, sets the loop crossing
-xccb zb vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as xcca
-xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=50 ; zero against the r-node pole
-xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=50 ; as xrza
+* compensation: Miller from each output back to its gain-stage node, with a nulling resistor
+xcca za ion sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, crossing 4 to 7 MHz into R1 or R2 at every corner
+xccb zb iop sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; as xcca
+xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=35 ; 35 kOhm, near 1/gm of the output pairs
+xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=35 ; as xrza
 
 * CMFB: two NMOS pairs against ocm, the ocm-side currents drive the load diode
 xc1 vdda oa tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 2 uA, wide so tc1 keeps the tail in saturation
@@ -66,18 +66,18 @@ xpoa ion fa sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=2
 xpob iop fb sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
 xnoa ion oa sn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; pulls from ion as oa rises, wide for a low Vgs
 xnob iop ob sn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnoa
-xtp sp pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17 ; copy of xpd
-xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=249.9 ; 0.6 V
-xtn sn ibn stn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; 2.4 uA, 1.2 uA standing in each output device
-xrtn stn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.24 V
+xtp sp pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; copy of xpd, L 8 for 1/f
+xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=173 ; 0.5 V, leaves xnra and xnrb in saturation at ss_cold
+xtn sn ibn stn vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 2.9 uA, 1.45 uA standing in each output device and 2.9 uA peak, L 8 for 1/f: it leads the noise into ion
+xrtn stn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.29 V
 * the P tail copies the N tail through one diode, so Io+ + Io- = I(xtp) - I(xtn) stays near zero; xnra and xnrb
 * copy the N pair, so xnp sees the drain voltage of xtn, which sits close to triode
 xnra pd oa snr vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnoa
 xnrb pd ob snr vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnob, so the signal cancels on pd
-xnp snr ibn snp vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; same device and resistor as xtn
+xnp snr ibn snp vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; same device and resistor as xtn
 xrnp snp vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrtn
-xpd pd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17 ; same device and resistor as xtp
-xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=249.9 ; as xrtp
+xpd pd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; same device and resistor as xtp
+xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=173 ; as xrtp
 
 * bias from ibn: every NMOS mirror at 0.3125 uA/um, L 4
 xb0 ibn ibn sb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; 10 uA diode

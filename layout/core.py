@@ -329,8 +329,9 @@ RESISTOR_GAP = 0.48
 TRACK_PITCH = 0.5
 SPINE_PITCH = 1.0
 
-# fingers of the larger devices; the rest are drawn as one
-FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xla": 2, "xlb": 2, "xmd": 2, "xpn": 2, "xpo": 2, "xpoa": 2, "xpob": 2,
+# fingers of the larger devices; the rest are drawn as one. Keep every finger under about 13 um wide, so that its
+# far end stays within the 15 um that latch-up allows from the band's tap (LU.3).
+FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xtp": 2, "xpd": 2, "xla": 2, "xlb": 2, "xmd": 2, "xpn": 2, "xpo": 2, "xpoa": 2, "xpob": 2,
            "xna": 4, "xnb": 4, "xb0": 4, "xc1": 2, "xc2": 2, "xc3": 2, "xc4": 2, "xct1": 2, "xct2": 2,
            "xnoa": 2, "xnob": 2, "xnra": 2, "xnrb": 2}
 
@@ -545,7 +546,7 @@ def ddofa(devices):
         for net in nets:
             reach.setdefault(net, set()).add(index)
     spines = list(PORTS) + sorted(net for net in reach if net not in PORTS and len(reach[net]) > 1)
-    spines += sorted({nodes[0] for _, nodes, _ in caps} - set(spines))
+    spines += sorted({net for _, nodes, _ in caps for net in nodes} - set(spines))
     for net in PORTS:
         if net not in drawn:
             sys.exit(f"ddofa: port {net} reaches nothing")
@@ -556,8 +557,8 @@ def ddofa(devices):
             if pin.net in xs:
                 xs[pin.net].append(centre(pin.area)[0])
     clear = bands[0].right + 2.0
-    wanted = {net: clear if net in ("vss", *(nodes[0] for _, nodes, _ in caps)) or not xs[net] else sorted(xs[net])[len(xs[net]) // 2]
-              for net in spines}
+    strapped = {"vss"} | {net for _, nodes, _ in caps for net in nodes}
+    wanted = {net: clear if net in strapped or not xs[net] else sorted(xs[net])[len(xs[net]) // 2] for net in spines}
     spine_x, last = {}, -math.inf
     for net in sorted(spines, key=lambda net: wanted[net]):
         spine_x[net] = last = snap(max(wanted[net], last + SPINE_PITCH))

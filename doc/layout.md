@@ -19,7 +19,7 @@ source and drain on vcm sits above and below. The strips sit in one isolated p-w
 ring, inside the deep n-well, whose n-well ring and tap go to vdda. A substrate ring on vss surrounds it. vg, p
 and n leave on met2 to the top and bottom edges.
 
-The schematic no longer carries the well capacitors. Magic extracts them from the drawn wells at 0.12 fF/um2,
+The schematic no longer carries the well capacitors or the wire loads. Magic extracts them from the drawn wells at 0.12 fF/um2,
 which gives less than the old estimates:
 
 | Junction | Estimate (removed) | Extracted |
@@ -44,8 +44,8 @@ The DDOFA is drawn as seven bands stacked from the bottom, each with a wiring ch
 The two input pairs are stacked with the same x, so the devices on a (xm1 and xm4) and on b (xm2 and xm3) share
 one centroid, as do the two devices of each pair. Every pin leaves upward on met1 to a met2 track of its net in
 the channel above. A net that appears in more than one channel, and every port, gets a met3 spine placed near
-the middle of its pins. The ports are labelled on their spines at the top edge. The MIM straps run on met4 to
-their spines right of the resistors.
+the middle of its pins. The ports are labelled on their spines at the top edge. The MIMs' plates reach their
+spines (za and ion, zb and iop) on met4 straps that run out right of the resistors.
 
 Splitting a resistor adds one head per segment, about 0.9 kOhm each at W 0.35 um, so the extracted resistors
 read up to 2 % above the schematic (xrpbc, ten segments). LVS merges the segments and compares the summed length.
@@ -58,18 +58,19 @@ From `signoff run signoff/core.toml` (extracted layout unless marked):
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | 4 devices, 6 ports match | 71 devices, 9 ports match |
-| Area | 530 um2 | 23,229 um2 |
-| Extracted wiring capacitance | 114.5 fF | 1342 fF |
+| Area | 530 um2 | 25,685 um2 |
+| Extracted wiring capacitance | 114.5 fF | 1390 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair
-trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm.
+trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for
+the specification's 55 deg.
 
-| Corner | Phase margin, extracted | Phase margin, schematic | DC port tracking error, extracted |
-|---|---|---|---|
-| tt | 35.5 deg | 44.7 deg | -0.43 mV |
-| ss_cold | 23.8 deg | 32.2 deg | -0.72 mV |
-| ff_cold | 33.3 deg | 43.8 deg | -0.56 mV |
+| Corner | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
+|---|---|---|---|---|
+| tt | 78.9 deg | 79.9 deg | 3.9 MHz | -0.43 mV |
+| ss_cold | 96.4 deg | 96.7 deg | 4.5 MHz | -0.69 mV |
+| ff_cold | 78.3 deg | 79.4 deg | 5.0 MHz | -0.52 mV |
 
-The row asks for 55 deg and is listed in `signoff/pending`. The loop crosses near 20 MHz in this connection, so
-a few tens of femtofarads matter. With every extracted wiring capacitor removed the tt figure returns to 45.0 deg,
-and most of the loss is on a and b (about 5 deg) and on sa and sb (about 5 deg, the pair wells included).
+The nodes that the loop is most sensitive to are a and b (41 and 36 fF of wiring) and sa and sb (about 60 fF each,
+the pair wells included). The bands are ordered so that the folding sinks, the cascodes and the input pairs sit
+next to each other.
