@@ -1,7 +1,7 @@
-* DDOFA, second cut: tailed PMOS pairs with cross-coupled drains, folded cascode, complementary balanced output
+* DDOFA, second cut: tailed PMOS pairs with cross-coupled drains, folded cascode, class-A balanced output
 .subckt ddofa v1 v2 v3 v4 iop ion ibn vdda vss
 
-* NMOS with the body on the source (xca, xcb, xn1, xfa, xfb) sit in isolated p-wells; their well diodes are left
+* NMOS with the body on the source (xca, xcb, xn1, xnc, xfa, xfb) sit in isolated p-wells; their well diodes are left
 * out of this netlist.
 
 * input pairs, drains crossed so that Ia - Ib = gm [(v2 - v1) - (v4 - v3)]
@@ -36,11 +36,11 @@ xrka ska vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; 0.15 V
 xkb ob ibn skb vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4 ps=4 ; as xka
 xrkb skb vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; as xrka
 
-* compensation: Miller from each output back to its gain-stage node, with a nulling resistor
-xcca za ion sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, crossing 4 to 7 MHz into R1 or R2 at every corner
-xccb zb iop sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; as xcca
-xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=35 ; 35 kOhm, near 1/gm of the output pairs
-xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=35 ; as xrza
+* compensation, to vss: a Miller capacitor on the outputs would sit across R and C
+xcca za vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, crossing 1.7 to 7.6 MHz into R1 or R2 at every corner
+xccb zb vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as xcca
+xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 30 kOhm, zero near 3.5 MHz against the r-node pole
+xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=30 ; as xrza
 
 * CMFB: two NMOS pairs against ocm, the ocm-side currents drive the load diode
 xc1 vdda oa tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 2 uA, wide so tc1 keeps the tail in saturation
@@ -55,29 +55,36 @@ xrcm cmp cmd vss sky130_fd_pr__res_high_po w=0.35 l=2 ; splits the CMFB loop so 
 xmd cmp cmp pmd vdda sky130_fd_pr__pfet_g5v0d10v5 w=10.6 l=2 ad=3.1 as=3.1 pd=22 ps=22 ; 4 uA at balance, 2/3 of a load
 xrmd vdda pmd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V at 4 uA
 
-* complementary output pairs: the N pair on oa and ob, the P pair through followers, drains crossed to the outputs
+* output stage: P pair through followers, degenerated legs, NMOS sinks; class A
 xfa vdda oa fa fa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 ; follower, one Vgs down to the P pair
 xfsa fa ibn sfa vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; 1 uA
 xrfa sfa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.2 V
 xfb vdda ob fb fb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 ; as xfa
 xfsb fb ibn sfb vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; as xfsa
 xrfb sfb vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrfa
-xpoa ion fa sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; pushes into ion as oa falls
-xpob iop fb sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
-xnoa ion oa sn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; pulls from ion as oa rises, wide for a low Vgs
-xnob iop ob sn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnoa
-xtp sp pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; copy of xpd, L 8 for 1/f
-xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=173 ; 0.5 V, leaves xnra and xnrb in saturation at ss_cold
-xtn sn ibn stn vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 2.9 uA, 1.45 uA standing in each output device and 2.9 uA peak, L 8 for 1/f: it leads the noise into ion
-xrtn stn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.29 V
-* the P tail copies the N tail through one diode, so Io+ + Io- = I(xtp) - I(xtn) stays near zero; xnra and xnrb
-* copy the N pair, so xnp sees the drain voltage of xtn, which sits close to triode
-xnra pd oa snr vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnoa
-xnrb pd ob snr vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 ; as xnob, so the signal cancels on pd
-xnp snr ibn snp vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; same device and resistor as xtn
-xrnp snp vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrtn
-xpd pd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; same device and resistor as xtp
-xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=173 ; as xrtp
+xpoa ion fa soa soa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; pushes into ion as oa falls
+xpob iop fb sob sob sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
+xrda st soa vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.2 V, sets the output gm to about 1/(100 kOhm) for the loop
+xrdb st sob vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
+xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.9 uA at tt, copy of xpd, L 8 for 1/f
+xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V
+xsa ion ibn ssa vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 1.95 uA at tt, the peak output current
+xrsa ssa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.4 V
+xsb iop ibn ssb vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xsa
+xrsb ssb vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
+* the tail copies both sinks through one diode, so Io+ + Io- = I(xsa) + I(xsb) - I(xtp) stays near zero
+xnp1 dnp ibn snp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; copy of xsa
+xrnp1 snp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
+xnp2 dnp ibn snp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; copy of xsb
+xrnp2 snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
+xnc pd nbc dnp dnp sky130_fd_pr__nfet_g5v0d10v5 w=5.3 l=1 ad=1.5 as=1.5 pd=11.2 ps=11.2 ; cascode at the folding density, so xnp1 and xnp2 sit near vcm like the sinks
+xpd dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; same device and resistor as xtp
+* xpd's drain sits on a copy of the P pair and its legs, so it sees the tail's Vds; the copy's drains close the diode
+xpra pd fa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
+xprb pd fb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpob, so the signal cancels on pd
+xrra dpd sra vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
+xrrb dpd srb vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrdb
+xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
 
 * bias from ibn: every NMOS mirror at 0.3125 uA/um, L 4
 xb0 ibn ibn sb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; 10 uA diode

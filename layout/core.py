@@ -331,21 +331,25 @@ SPINE_PITCH = 1.0
 
 # fingers of the larger devices; the rest are drawn as one. Keep every finger under about 13 um wide, so that its
 # far end stays within the 15 um that latch-up allows from the band's tap (LU.3).
-FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xtp": 2, "xpd": 2, "xla": 2, "xlb": 2, "xmd": 2, "xpn": 2, "xpo": 2, "xpoa": 2, "xpob": 2,
+FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xtp": 2, "xpd": 2, "xla": 2, "xlb": 2, "xmd": 2, "xpn": 2, "xpo": 2,
+           "xpoa": 2, "xpob": 2, "xpra": 2, "xprb": 2,
            "xna": 4, "xnb": 4, "xb0": 4, "xc1": 2, "xc2": 2, "xc3": 2, "xc4": 2, "xct1": 2, "xct2": 2,
-           "xnoa": 2, "xnob": 2, "xnra": 2, "xnrb": 2}
+}
 
 # placement, each band from the left; the bands are stacked from the bottom with a wiring channel above each
-RESISTORS = ["xrza", "xrka", "xrla", "xrct1", "xrfa", "xrtn", "xrtp", "xrna", "xrnb", "xrpd", "xrnp", "xrb0", "xrbt",
-             "xrbc", "xrcm", "xrmd", "xrpbc", "xro", "xrfb", "xrct2", "xrlb", "xrkb", "xrzb"]
+RESISTORS = ["xrza", "xrka", "xrla", "xrct1", "xrfa", "xrda", "xrra", "xrsa", "xrnp1", "xrtp", "xrna", "xrnb", "xrpd",
+             "xrnp2", "xrsb", "xrrb", "xrdb", "xrb0", "xrbt", "xrbc", "xrcm", "xrmd", "xrpbc", "xro", "xrfb", "xrct2",
+             "xrlb", "xrkb", "xrzb"]
 SINKS = ["xka", "xna", "xb0", "xnb", "xkb", "xc1", "xc2", "xct1", "xct2", "xc4", "xc3"]
-OUTPUTS = ["xfsa", "xnoa", "xnra", "xtn", "xbt", "xbc", "xn2", "xnp", "xnrb", "xnob", "xfsb"]
-ISOLATED = ["xfa", "xca", "xn1", "xcb", "xfb"]
+OUTPUTS = ["xfsa", "xsa", "xnp1", "xbt", "xbc", "xn2", "xnp2", "xsb", "xfsb"]
+ISOLATED = ["xfa", "xca", "xn1", "xnc", "xcb", "xfb"]
 LOADS = ["xla", "xpca", "xta", "xpt", "xtb", "xpcb", "xlb", "xtp", "xpn", "xpo", "xpd", "xpbc", "xmd"]
 # input pairs: each pair ABBA in its own n-well, the two wells stacked so that a and b share one centroid
 PAIR_B = ("xm4", "xm3")
 PAIR_A = ("xm1", "xm2")
-OUTPUT_PAIR = ["xpoa", "xpob"]
+# output stage PMOS, each in the n-well on its own source, beside the pairs
+BESIDE_B = ["xpoa", "xpra"]
+BESIDE_A = ["xprb", "xpob"]
 
 
 class Band:
@@ -355,6 +359,10 @@ class Band:
     def __init__(self, sheet, pins, rails, room=1.0):
         self.sheet, self.pins, self.rails, self.room = sheet, pins, rails, room
         (self.left, self.bottom), (self.right, self.top) = sheet.cell.bounding_box()
+
+
+def finger_width(devices, name):
+    return devices[name][2]["w"] / FINGERS.get(name, 1)
 
 
 def transistor(sheet, x, y, name, devices):
@@ -387,13 +395,13 @@ def transistor_band(name, kind, names, devices, tie):
     tap(sheet, (0, 0, width, 0.34), "p" if kind == "n" else "n")
     tied(sheet, pins, tie, 0.31)
     if kind == "p":
-        sheet.box("nwell", -0.5, -0.45, width + 0.5, base + max(devices[n][2]["w"] / FINGERS.get(n, 1) for n in names) + 0.4)
+        sheet.box("nwell", -0.5, -0.45, width + 0.5, base + max(finger_width(devices, n) for n in names) + 0.4)
     return Band(sheet, [pin for pin in pins if pin.net != tie], [(tie, 0.17, width)])
 
 
 def pair_band(name, pair, devices, extra=()):
     """An input pair as one diffusion, ABBA, between dummies, in an n-well on the pair's source with its tap below.
-    extra places more devices in n-wells of their own to the right."""
+    extra places more PMOS to the right, each in an n-well on its own body."""
     sheet, pins = Sheet(name), []
     first, second = pair
     (drain_a, gate_a, source, _), _, values = devices[first]
@@ -415,19 +423,15 @@ def pair_band(name, pair, devices, extra=()):
     sheet.box("nwell", -0.5, -0.45, width + 0.5, base + finger + 0.4)
 
     x = width + 0.5 + 2.5
-    if extra:
-        start = x
-        well = devices[extra[0]][0][3]
-        for instance in extra:
-            if devices[instance][0][3] != well:
-                sys.exit(f"{instance} must share the n-well of {extra[0]}")
-            unit = transistor(sheet, x, base, instance, devices)
-            pins += unit.pins
-            x = unit.extent[2] + 1.0
-        tap(sheet, (start, 0, x - 1.0, 0.34), "n")
-        tied(sheet, pins, well, 0.31)
-        tallest = max(devices[n][2]["w"] / FINGERS.get(n, 1) for n in extra)
-        sheet.box("nwell", start - 0.5, -0.45, x - 0.5, base + tallest + 0.4)
+    for instance in extra:
+        well = devices[instance][0][3]
+        unit = transistor(sheet, x, base, instance, devices)
+        pins += unit.pins
+        right = unit.extent[2]
+        tap(sheet, (x, 0, right, 0.34), "n")
+        tied(sheet, unit.pins, well, 0.31)
+        sheet.box("nwell", x - 0.5, -0.45, right + 0.5, base + finger_width(devices, instance) + 0.4)
+        x = right + 0.5 + 2.5
     return Band(sheet, pins, [], room=2.5)
 
 
@@ -526,11 +530,11 @@ def ddofa(devices):
              transistor_band("outputs", "n", OUTPUTS, devices, "vss"),
              transistor_band("sinks", "n", SINKS, devices, "vss"),
              isolated_band("isolated", ISOLATED, devices),
-             pair_band("pair_b", PAIR_B, devices, OUTPUT_PAIR),
-             pair_band("pair_a", PAIR_A, devices),
+             pair_band("pair_b", PAIR_B, devices, BESIDE_B),
+             pair_band("pair_a", PAIR_A, devices, BESIDE_A),
              transistor_band("loads", "p", LOADS, devices, "vdda")]
     drawn = {pin.net for band in bands for pin in band.pins} | {net for band in bands for net, *_ in band.rails}
-    placed = set(RESISTORS + SINKS + OUTPUTS + ISOLATED + LOADS + OUTPUT_PAIR) | set(PAIR_A + PAIR_B)
+    placed = set(RESISTORS + SINKS + OUTPUTS + ISOLATED + LOADS + BESIDE_A + BESIDE_B) | set(PAIR_A + PAIR_B)
     missing = [name for name, (_, model, _) in devices.items() if name not in placed and "mim" not in model]
     if missing:
         sys.exit(f"ddofa: no place for {', '.join(missing)}")

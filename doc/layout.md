@@ -34,18 +34,19 @@ The DDOFA is drawn as seven bands stacked from the bottom, each with a wiring ch
 | Band | Contents |
 |---|---|
 | resistors | every res_high_po, in even numbers of segments of at most 50 um joined through li, so both ends come out on top; the two compensation MIMs sit over them |
-| outputs | output pairs, followers' sinks, their replicas and the bias mirrors, body on vss |
+| outputs | output sinks, their copies, the followers' sinks and the bias mirrors, body on vss |
 | sinks | folding sinks, keep-alive sinks, CMFB pairs and tails, the bias diode |
-| isolated | xfa, xca, xn1, xcb and xfb, each in a p-well island on its own source, the islands in one deep n-well |
-| pair_b | xm4 and xm3 as one diffusion, ABBA, between dummies, in the n-well on sb; xpoa and xpob in the n-well on sp |
-| pair_a | xm1 and xm2 the same way in the n-well on sa |
+| isolated | xfa, xca, xn1, xnc, xcb and xfb, each in a p-well island on its own source, the islands in one deep n-well |
+| pair_b | xm4 and xm3 as one diffusion, ABBA, between dummies, in the n-well on sb; xpoa and xpra beside it |
+| pair_a | xm1 and xm2 the same way in the n-well on sa; xprb and xpob beside it |
 | loads | every PMOS with its body on vdda |
 
 The two input pairs are stacked with the same x, so the devices on a (xm1 and xm4) and on b (xm2 and xm3) share
 one centroid, as do the two devices of each pair. Every pin leaves upward on met1 to a met2 track of its net in
 the channel above. A net that appears in more than one channel, and every port, gets a met3 spine placed near
-the middle of its pins. The ports are labelled on their spines at the top edge. The MIMs' plates reach their
-spines (za and ion, zb and iop) on met4 straps that run out right of the resistors.
+the middle of its pins. The ports are labelled on their spines at the top edge. The output-stage PMOS each sit
+in an n-well on their own source. The MIMs reach their spines (za, zb and vss) on met4 straps that run out right
+of the resistors.
 
 Splitting a resistor adds one head per segment, about 0.9 kOhm each at W 0.35 um, so the extracted resistors
 read up to 2 % above the schematic (xrpbc, ten segments). LVS merges the segments and compares the summed length.
@@ -58,8 +59,8 @@ From `signoff run signoff/core.toml` (extracted layout unless marked):
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | 4 devices, 6 ports match | 71 devices, 9 ports match |
-| Area | 530 um2 | 25,685 um2 |
-| Extracted wiring capacitance | 114.5 fF | 1390 fF |
+| Area | 530 um2 | 26,586 um2 |
+| Extracted wiring capacitance | 114.5 fF | 1556 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair
 trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for
@@ -67,10 +68,11 @@ the specification's 55 deg.
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
 |---|---|---|---|---|
-| tt | 78.9 deg | 79.9 deg | 3.9 MHz | -0.43 mV |
-| ss_cold | 96.4 deg | 96.7 deg | 4.5 MHz | -0.69 mV |
-| ff_cold | 78.3 deg | 79.4 deg | 5.0 MHz | -0.52 mV |
+| tt | 101.4 deg | 103.1 deg | 1.56 MHz | -0.43 mV |
+| ss_cold | 107.4 deg | 108.5 deg | 1.53 MHz | -0.69 mV |
+| ff_cold | 100.5 deg | 102.5 deg | 2.16 MHz | -0.51 mV |
 
-The nodes that the loop is most sensitive to are a and b (41 and 36 fF of wiring) and sa and sb (about 60 fF each,
-the pair wells included). The bands are ordered so that the folding sinks, the cascodes and the input pairs sit
-next to each other.
+The margin is above 90 deg because the loop sees R1 in series with C1, whose zero adds phase near the crossing.
+Note that the loop is sensitive to the wiring on a and b (41 and 42 fF extracted) and on sa and sb (61 and
+63 fF, the pair wells included). The bands are ordered so that the folding sinks, the cascodes and the input
+pairs sit next to each other, which keeps those nets short.
