@@ -49,7 +49,7 @@ in an n-well on their own source. The MIMs reach their spines (za, zb and vss) o
 of the resistors.
 
 Splitting a resistor adds one head per segment, about 0.9 kOhm each at W 0.35 um, so the extracted resistors
-read up to 2 % above the schematic (xrpbc, ten segments). LVS merges the segments and compares the summed length.
+read up to about 2 % above the schematic (xrpbc, ten segments). LVS merges the segments and compares the summed length.
 
 ## Results
 
