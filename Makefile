@@ -3,11 +3,12 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ovarc.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings gmid tune-step check test signoff cosim clean
+.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings gmid tune-step layout pex check test signoff cosim clean
 
 all: cosim
 
@@ -73,10 +74,20 @@ tune-step: cells/tune.spice
 cells/tune.spice: tools/gen_tune.py
 	$(PYTHON) tools/gen_tune.py > $@
 
+# drawn core: GDS into build/gds, Magic's extraction into build/extracted
+layout:
+	$(PYTHON) layout/core.py rpair_r1 ddofa
+
+pex: layout
+	$(SIGNOFF) extract signoff/core.toml
+
+doc/core_layout.png: layout/plot.py layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ddofa.gds build/gds/rpair_r1.gds $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \

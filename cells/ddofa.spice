@@ -102,16 +102,5 @@ xpo ocm pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 p
 xro ocm n1 vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; ocm 0.4 V over n1, so oa and ob track the NMOS Vgs
 xn2 n1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17 ; 4 uA, n1 one Vgs up
 
-* wire-load estimates
-cwa a vss 5f
-cwb b vss 5f
-cwsa sa vss 3f
-cwsb sb vss 3f
-cwoa oa vss 3f
-cwob ob vss 3f
-cwfa fa vss 2f
-cwfb fb vss 2f
-cwst st vss 2f
-cwcmp cmp vss 3f
-cwnb ibn vss 3f
+* drawn in layout/core.py: the wire loads come from the extraction
 .ends ddofa
