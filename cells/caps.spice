@@ -19,8 +19,8 @@ cw top vss 10f ; wire-load estimate
 .ends cap7p5
 
 .subckt caprep top vss
-* Crep, 2.92 pF: Rrep Crep = 0.795 us with Rrep an R2 device, plus 4 % for the filter's excess phase and node capacitance (calib at tt read f0 4.2 % low with 2.80 pF)
-xu1 top vss sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9 ; 1.46 pF unit
-xu2 top vss sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9 ; 1.46 pF unit
+* Crep, 3.07 pF: Rrep Crep = 0.795 us with Rrep an R2 device, plus 9 % for the filter's excess phase and node capacitance (calib with the second-cut DDOFA read f0 3.7 to 7.7 % high with 2.92 pF)
+xu1 top vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 ; 1.53 pF unit
+xu2 top vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 ; 1.53 pF unit
 cw top vss 6f ; wire-load estimate
 .ends caprep

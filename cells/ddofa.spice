@@ -13,54 +13,54 @@ xta sa pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=129
 xtb sb pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 ; as xta
 
 * folding sinks, 0.4 V on wide poly so the sinks refer under 1 mV to the input
-xna a ibn sna vss sky130_fd_pr__nfet_g5v0d10v5 w=44.8 l=4 ad=13 as=13 pd=91 ps=91 ; 14 uA, 8 from the pairs and 6 folded
-xrna sna vss vss sky130_fd_pr__res_high_po w=2 l=174.5 ; 28.6 kOhm, 0.1 % matching
-xnb b ibn snb vss sky130_fd_pr__nfet_g5v0d10v5 w=44.8 l=4 ad=13 as=13 pd=91 ps=91 ; as xna
-xrnb snb vss vss sky130_fd_pr__res_high_po w=2 l=174.5 ; as xrna
+xna a ibn sna vss sky130_fd_pr__nfet_g5v0d10v5 w=54.4 l=4 ad=15.8 as=15.8 pd=110 ps=110 ; 17 uA, above the 16 uA that both pairs can steer into one node
+xrna sna vss vss sky130_fd_pr__res_high_po w=2 l=143.5 ; 23.5 kOhm, 0.1 % matching
+xnb b ibn snb vss sky130_fd_pr__nfet_g5v0d10v5 w=54.4 l=4 ad=15.8 as=15.8 pd=110 ps=110 ; as xna
+xrnb snb vss vss sky130_fd_pr__res_high_po w=2 l=143.5 ; as xrna
 
 * folded cascodes
-xca oa nbc a a sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; 6 uA, holds a one diode above vss
-xcb ob nbc b b sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; as xca
+xca oa nbc a a sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; 9 uA, holds a one diode above vss
+xcb ob nbc b b sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; as xca
 
 * cascoded loads, current set by the CMFB
-xla la cmp pla vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 6 uA, Vdsat 0.2 V
-xrla vdda pla vss sky130_fd_pr__res_high_po w=0.35 l=82.7 ; 0.5 V at 6 uA
-xlb lb cmp plb vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xla
-xrlb vdda plb vss sky130_fd_pr__res_high_po w=0.35 l=82.7 ; as xrla
-xpca oa pbc la vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; 6 uA
-xpcb ob pbc lb vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 ; as xpca
+xla la cmp pla vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=49 ps=49 ; 9.8 uA: 9 folded and the keep-alive sink
+xrla vdda pla vss sky130_fd_pr__res_high_po w=0.35 l=51.9 ; 0.5 V at 9.5 uA
+xlb lb cmp plb vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=49 ps=49 ; as xla
+xrlb vdda plb vss sky130_fd_pr__res_high_po w=0.35 l=51.9 ; as xrla
+xpca oa pbc la vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; 9.5 uA
+xpcb ob pbc lb vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; as xpca
 
 * keep-alive sinks: with the cascodes cut off, oa and ob would float to vdda and latch the output stage
-xka oa ibn ska vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4 ps=4 ; 0.5 uA
+xka oa ibn ska vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.2 as=0.2 pd=1.7 ps=1.7 ; 0.75 uA, minimum width
 xrka ska vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; 0.15 V
-xkb ob ibn skb vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4 ps=4 ; as xka
+xkb ob ibn skb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.2 as=0.2 pd=1.7 ps=1.7 ; as xka
 xrkb skb vss vss sky130_fd_pr__res_high_po w=0.35 l=300.1 ; as xrka
 
 * compensation, to vss: a Miller capacitor on the outputs would sit across R and C
-xcca za vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF, crossing 1.7 to 7.6 MHz into R1 or R2 at every corner
+xcca za vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF
 xccb zb vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as xcca
-xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 30 kOhm, zero near 3.5 MHz against the r-node pole
-xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=30 ; as xrza
+xrza oa za vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 50 kOhm, zero near 2 MHz against the r-node pole, raises the R1 loop's crossing
+xrzb ob zb vss sky130_fd_pr__res_high_po w=0.35 l=50 ; as xrza
 
 * CMFB: two NMOS pairs against ocm, the ocm-side currents drive the load diode
 xc1 vdda oa tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; 2 uA, wide so tc1 keeps the tail in saturation
 xc2 cmd ocm tc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xc1
 xc3 vdda ob tc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xc1
 xc4 cmd ocm tc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33 ; as xc1
-xct1 tc1 ibn stc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.7 as=3.7 pd=27 ps=27 ; 4 uA
+xct1 tc1 ibn stc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; 5.3 to 5.9 uA over the corners with the 0.15 V of degeneration that fits under tc1
 xrct1 stc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.7 ; 0.15 V
-xct2 tc2 ibn stc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.7 as=3.7 pd=27 ps=27 ; as xct1
+xct2 tc2 ibn stc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; as xct1
 xrct2 stc2 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.7 ; as xrct1
 xrcm cmp cmd vss sky130_fd_pr__res_high_po w=0.35 l=2 ; splits the CMFB loop so a bench can read its current
-xmd cmp cmp pmd vdda sky130_fd_pr__pfet_g5v0d10v5 w=10.6 l=2 ad=3.1 as=3.1 pd=22 ps=22 ; 4 uA at balance, 2/3 of a load
+xmd cmp cmp pmd vdda sky130_fd_pr__pfet_g5v0d10v5 w=10.1 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; 4.2 uA at balance against 9.8 uA a load
 xrmd vdda pmd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V at 4 uA
 
 * output stage: P pair through followers, degenerated legs, NMOS sinks; class A
 xfa vdda oa fa fa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 ; follower, one Vgs down to the P pair
-xfsa fa ibn sfa vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; 1 uA
+xfsa fa ibn sfa vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3 ps=3 ; 1.3 uA
 xrfa sfa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.2 V
 xfb vdda ob fb fb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 ; as xfa
-xfsb fb ibn sfb vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=4 ad=0.9 as=0.9 pd=7 ps=7 ; as xfsa
+xfsb fb ibn sfb vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3 ps=3 ; as xfsa
 xrfb sfb vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrfa
 xpoa ion fa soa soa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; pushes into ion as oa falls
 xpob iop fb sob sob sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
