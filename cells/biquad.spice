@@ -14,10 +14,10 @@ xr1 r1p r1n vg vcm vdda vss rpair_r1
 xr2 r2p r2n vg vcm vdda vss rpair_r2
 
 * C1 on bp, C2 on lp (the 0.5 pF output load makes up C2)
-xc1p bpp vss cap8p
-xc1n bpn vss cap8p
-xc2p outp vss cap7p5
-xc2n outn vss cap7p5
+xc1p bpp vss capc1
+xc1n bpn vss capc1
+xc2p outp vss capc2
+xc2n outn vss capc2
 
 * wire-load estimates
 cwbp bpp vss 8f

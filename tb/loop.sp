@@ -34,10 +34,10 @@ xd2n vcm bpn vcm r2n r2n outn ibn4 vdda 0 ddofa
 * biquad passives, the 0.5 pF output loads and wire loads
 xr1 r1p r1n vg vcm vdda 0 rpair_r1
 xr2 r2p r2n vg vcm vdda 0 rpair_r2
-xc1p bpp 0 cap8p
-xc1n bpn 0 cap8p
-xc2p outp 0 cap7p5
-xc2n outn 0 cap7p5
+xc1p bpp 0 capc1
+xc1n bpn 0 capc1
+xc2p outp 0 capc2
+xc2n outn 0 capc2
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 cwbp bpp 0 8f
