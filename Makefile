@@ -8,7 +8,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings gmid tune-step layout pex check test signoff cosim clean
+.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings crossings-blocks ramp-1ms gmid tune-step layout pex check test signoff cosim clean
 
 all: cosim
 
@@ -50,8 +50,16 @@ startup:
 comparator:
 	$(call bench_at_corner,comparator)
 
-crossings: cosim
-	$(SIGNOFF) sim tb/crossings.toml calib ramp
+crossings: cosim layout
+	$(SIGNOFF) sim tb/crossings.toml calib --corner ss_hot_reslow,ff_hot_3v0 --samples 0 --out build/crossings/calib
+	$(SIGNOFF) sim tb/crossings.toml calib --corner ss_hot,ff_cold --samples 5 --out build/crossings/mismatch
+	$(SIGNOFF) sim tb/crossings.toml ramp --corner tt --out build/crossings/ramp
+
+crossings-blocks: layout
+	$(SIGNOFF) sim tb/crossings.toml ddofa_offset loop comparator --corner ss_hot_reslow,ff_hot_3v0 --samples 0 --out build/crossings/blocks
+
+ramp-1ms: cosim layout
+	$(SIGNOFF) sim tb/crossings.toml ramp --corner tt_ramp_1ms --out build/crossings/ramp_1ms
 
 gmid:
 	mkdir -p build/gmid

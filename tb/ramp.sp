@@ -4,8 +4,8 @@
 .include $ROOT/cells/ovarc_analog.spice
 .param supply_start=0 supply_ramp=2u reset_release=2.2u
 
-* VDDA from 0 to its corner value over 100 us, starting after reset release
-vsa vdda_src 0 pwl(0 0 5u 0 105u {vdd})
+* VDDA from 0 to its corner value over ramp_time (a corner parameter), starting after reset release
+vsa vdda_src 0 pwl(0 0 5u 0 {5u+ramp_time} {vdd})
 rsa vdda_src vdda 0.5
 csa vdda 0 100n
 vsd vddd_src 0 pwl(0 0 {supply_ramp} {vddd})
@@ -13,11 +13,11 @@ rsd vddd_src vddd 0.5
 csd vddd 0 100n
 
 * bench references follow VDDA, so vcm never leads it
-vcm0 vcm_src 0 pwl(0 0 5u 0 35u 1.0)
+vcm0 vcm_src 0 pwl(0 0 5u 0 {5u+0.3*ramp_time} 1.0)
 rcm vcm_src vcm 50
-vrp0 vrefp_src 0 pwl(0 0 5u 0 35u 1.4)
+vrp0 vrefp_src 0 pwl(0 0 5u 0 {5u+0.3*ramp_time} 1.4)
 rrp vrefp_src vrefp 50
-vrn0 vrefn_src 0 pwl(0 0 5u 0 35u 0.6)
+vrn0 vrefn_src 0 pwl(0 0 5u 0 {5u+0.3*ramp_time} 0.6)
 rrn vrefn_src vrefn 50
 iref0 0 iref 10u
 rref iref 0 10meg
@@ -36,12 +36,13 @@ vinn_b inn_b inn_a sin(0 -0.05 150k)
 rinn inn_b vinn 1k
 
 .options reltol=1e-4
+.tran 10n {ramp_time+140u} 0 20n uic
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre) v(cmp)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.crp) v(xdut.crn) v(vdda) v(ready)
-tran 10n 240u 0 20n uic
+run
 linearize
 wrdata calib.dat v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre)
 + v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.crp) v(xdut.crn) v(vdda) v(ready)
