@@ -79,6 +79,53 @@ case. Figures are from schematic runs; the run is named in the last column.
      - moderate
      - Two THD periods, the logic frozen after done.
      - The CI log's run time.
+   * - R12
+     - The first cut's DDOFA input offset is ten times the plan's estimate (sigma 33.7 mV at tt), from the
+       rail-referenced quad and a folding path weighted by I/Gm of about 1.5 V.
+     - serious
+     - One tailed PMOS pair per port with crossed drains, 60 um2 a device, and folding sinks of 17 uA on 0.4 V of
+       W 2 um poly.
+     - ``ddofa_offset``, 30 samples: sigma 4.25 mV at tt and 4.31 mV at ss_hot (sign-off run, extracted core; unmet against 4 mV, pending) (row ``ddofa_offset_sigma``), and the f0 and THD mismatch rows.
+   * - R13
+     - The floating output has a systematic common-mode current (+200 nA at tt, -169 nA at ss_hot).
+     - moderate
+     - The output tail copies a diode fed by exact copies of both sinks, and the diode's drain sits on a copy of
+       the P pair, so it sees the tail's Vds.
+     - ``ddofa_offset`` at every corner: -2.5 to +2.2 nA over the corners (signoff sim run on the extracted core) (row ``ddofa_output_cm_current``).
+   * - R14
+     - The quad leaves strong inversion at ff_cold and runs out of headroom at ss_cold (THD -36.1 dBc at ff_cold).
+     - serious
+     - Tailed pairs: the tails fix the current, so the pins' common mode moves the source nodes only.
+     - The THD row at every corner: -75.7, -75.1, -65.8 and -65.6 dBc at tt, ss_cold, ss_hot and ff_cold (signoff sim, extracted core); the five tt mismatch samples meet -40 dBc in the sign-off run.
+   * - R15
+     - The response is not second order, so f0 depends on its definition (3 % apart at tt).
+     - serious
+     - A faster, corner-tracking loop, Crep set on the extracted core, and an AC f0 row beside calib's.
+     - ``calib`` 98.1, 99.4, 95.3 and 98.0 kHz at tt, ss_cold, ss_hot and ff_cold (extracted core); ``ac`` at the -90 degree point 99.9, 104.3, 100.3 and 98.7 kHz (row ``f0_ac``).
+   * - R16
+     - The output stage slews on its standing current; start-up took 20.19 us at ss_hot.
+     - moderate
+     - Sinks of 1.8 uA and a tail of 3.6 uA in each DDOFA; folding sinks above both tails so no cascode cuts off on a
+       step. Twice the largest output current (3.6 uA) is not reached (see D5).
+     - The start-up row: 12.7 to 15.0 us over the corners (signoff sim, extracted core, before the last capacitor change).
+   * - R17
+     - The rail-referenced quad cannot reach 4 mV of offset at any usable area.
+     - serious
+     - As R12.
+     - As R12.
+   * - R18
+     - Output-stage and bias current noise is three times its allocation (first cut 155 uV at ss_hot).
+     - serious
+     - Degenerated class-A output stage with L 8 tails and sinks; the C-node noise target itself is not met
+       (``doc/ddofa.md``).
+     - The noise row: 98.6 to 129.4 uV over the corners (signoff sim, extracted core, before the last capacitor change).
+   * - R19
+     - No fixed predistortion centres Q over the corners (0.704 to 0.868 in the first cut).
+     - serious
+     - Loop crossings raised and kept within a factor of about 2 over the corners; C1 against C2 sets Q 6 % under
+       sqrt(R1/R2). The window 0.67 to 0.74 is not reached at every corner.
+     - ``calib.q``: 0.697, 0.711, 0.743 and 0.658 at tt, ss_cold, ss_hot and ff_cold (extracted core) (locked row 0.6 to 0.85 met; the project's row ``q_calibrated_target`` missed, in the
+       pending list).
    * - R20
      - The rounded mean of two rounded passes can be a full step off (target 13.01 with 0.495 step of pass
        error reads 14 and 13, and 13.5 rounds to 14).
@@ -91,6 +138,11 @@ case. Figures are from schematic runs; the run is named in the last column.
        step with one. ``make tune-step``: the half step is 0.42 to 0.53 of a code step over the codes at tt,
        ss and ff, cold and hot. The calib run at tt: passes 17 and 16, code 16 with ``half`` set, f0
        100.32 kHz, Q 0.766, 66 cycles.
+   * - R21
+     - Chopping leaves the output branches' gain ratio Io-/Io+.
+     - moderate
+     - A block target of 0.3 % sigma, held by the loop forcing Io+ into R and by one tail feeding both outputs.
+     - ``ddofa_offset``, 30 samples: sigma within 0.3 % at tt and ss_hot (sign-off run, extracted core) (row ``ddofa_ratio_sigma``).
    * - C1
      - The square-law quad at 1.25 and 0.95 V overdrive cannot meet the noise row within the current budget
        (about 220 uV against 150 uV).
@@ -120,3 +172,51 @@ case. Figures are from schematic runs; the run is named in the last column.
      - ``tb/detect.sp`` (threshold 2.896 to 2.899 V at the corners, 1 ms ramp, detector alone), and the
        whole-circuit run with a 100 us VDDA ramp (R4). A 1 ms whole-circuit ramp is not run: it is about 50
        minutes of simulation.
+
+The second cut's DDOFA, with its budget by device (``doc/ddofa.md``), was then reviewed against the specification's
+rows by a reviewer who had no part in it, with simulations of the schematic. The version it read had Miller
+capacitors from the outputs back to the gain stage. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Q below 0.6 at every corner (0.533 to 0.568 over all codes), because the output stage copies the Miller
+       capacitor's current on the R node into the C node, which puts about 1 pF across each integrator's resistor.
+     - serious
+     - The compensation went back to 1.5 pF to vss through a zero resistor, with a degenerated class-A output
+       stage whose transconductance allows it.
+     - ``calib.q``: 0.697, 0.711, 0.743 and 0.658 at tt, ss_cold, ss_hot and ff_cold (extracted core).
+   * - D2
+     - The replica's 0.2 V step latches a DDOFA at tt and ff_cold, and a 1 Vpp input step overshoots up to 30.5 %,
+       because the gain stage's slew current through the Miller capacitor exceeds the output stage's current and
+       both pairs can steer 16 uA into a 14 uA sink.
+     - serious
+     - The Miller capacitors went (D1), and the folding sinks carry 17 uA. No replica-step or 1 Vpp step bench at
+       every corner was added; the calib passes and the start-up row stand for them.
+     - Replica swing at the window end within 35 mV of the target over the corners (``calib``), start-up row.
+   * - D3
+     - The capacitor on the C node adds 28 % to Crep and 10 % to C1 and C2, which moves calibrated f0.
+     - serious
+     - As D1; Crep is set on the extracted core.
+     - The calib rows.
+   * - D4
+     - The CMFB tails, keep-alive and follower sinks have less degeneration than their master and run at up to
+       twice their design current.
+     - minor
+     - Narrowed; the comments give the currents they carry (CMFB tails 5.3 to 5.9 uA).
+     - Operating points of ``ddofa_offset``.
+   * - D5
+     - The missed noise and peak-current targets have no row and no pending entry, and the pending list still
+       gave the first cut's figures.
+     - moderate
+     - Both targets stand in ``signoff/pending`` with their best figures; the pending list was renewed from the
+       final run.
+     - ``signoff/pending``.
+

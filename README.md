@@ -21,33 +21,34 @@ gate voltage of every triode resistor through a 5-bit res_high_po string.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from `signoff run signoff/ovarc.toml` on the commit that
-added them (signoff's `spec/table.md`), with the noise row from `signoff sim signoff/ovarc.toml noise` after the
-noise bench was mended. Worst is the worst corner or sample; mismatch rows are five fixed-seed samples at tt.
+The DDOFA and the R1 pair are drawn (`layout/core.py`) and every whole-circuit row below runs on their extracted
+netlist, with the rest of the circuit as schematic. The corner figures come from `signoff sim signoff/ovarc.toml
+calib thd ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on the final circuit; noise, loop and start-up from the
+same command one capacitor change earlier (Crep, C1 and C2). `signoff run signoff/ovarc.toml` on the final circuit
+met every binding row, the five-sample mismatch rows included, and ends SIGNOFF OPEN on the rows in
+`signoff/pending`; its passing figures were not kept.
 
-| Row | Limit | Worst | Where | Range over the runs | Status |
-|---|---|---|---|---|---|
-| f0 after calibration (kHz) | 95 to 105 | 94.17 | ss_hot | 94.17 to 104.91 | missed |
-| f0 after calibration, mismatch (kHz) | 95 to 105 | 108.43 | tt sample 4 | 93.82 to 108.43 | missed |
-| Q after calibration | 0.6 to 0.85 | 0.868 | ss_hot | 0.704 to 0.868 | missed |
-| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -36.12 | ff_cold | -54.90 to -36.12 | missed |
-| THD, mismatch (dBc) | at most -40 | -22.67 | tt sample 3 | -52.70 to -22.67 | missed |
-| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 155.2 | ss_hot | 102.8 to 155.2 | missed |
-| DDOFA loop phase margin (deg) | at least 55 | 63.5 | ff_cold | 63.5 to 81.4 | met |
-| CMFB phase margin (deg) | at least 55 | 103.1 | ff_cold | 103.1 to 138.4 | met |
-| Calibration cycles | at most 80 | 66 | tt | 66 | met |
-| Supply current at tt (mA) | at most 1.4 | 1.045 | tt | 1.045 | met |
-| Passband gain at 10 kHz, tt (dB) | -0.5 to 0.5 | 0.002 | tt | 0.002 | met |
-| Comparator offset sigma (mV) | at most 3 | 2.31 | tt, 30 samples | 2.31 | met |
-| Start-up settling (us) | at most 20 | 20.19 | ss_hot | 14.55 to 20.19 | missed |
-| SAR bench failures, reset unknowns | 0 | 0, 0 | RTL | 0 | met |
-| Model THD agreement, OpenROAD flow | | | | | not built yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| f0 after calibration (kHz) | 95 to 105 | 98.08 | 99.40 | 95.28 | 97.98 | met, mismatch at tt met |
+| Q after calibration | 0.6 to 0.85 | 0.697 | 0.711 | 0.743 | 0.658 | met |
+| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -75.1 | -65.8 | -65.6 | met, mismatch at tt met |
+| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 125.5 | 98.6 | 120.9 | 129.4 | met |
+| DDOFA loop phase margin (deg) | at least 55 | 78.3 | 75.5 | 83.7 | 67.7 | met |
+| CMFB phase margin (deg) | at least 55 | 75.6 | 65.8 | 78.1 | 69.6 | met |
+| Start-up settling (us) | at most 20 | 15.0 | 14.2 | 14.2 | 12.7 | met |
+| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 99.9 | 104.3 | 100.3 | 98.7 | met |
+| Calibration cycles | at most 80 | 66 | 66 | 66 | 66 | met |
+| Supply current at tt, passband gain, comparator, SAR bench | | | | | | met in the sign-off run |
+| DDOFA offset sigma (mV) | at most 4 (project) | 4.25 | | 4.31 | | missed, pending |
+| Q window (project) | 0.67 to 0.74 | | | | 0.658 | missed, pending |
+| Model THD agreement, OpenROAD flow | | | | | | not built yet |
 
-At tt the calibration settles on code 16 in both passes and the filter reads f0 98.80 kHz with Q 0.765
-(`calib` bench). Every unmet row stands in `signoff/pending` with its best figure and reason, so the run ends
-SIGNOFF OPEN.
-
-![Calibration at tt](doc/calib_tt.png)
+The drawn core passes DRC, LVS and extraction (`signoff run signoff/core.toml`, SIGNOFF PASS) and its loop row.
+Outside CI, `make crossings` met f0 at ss_hot with res low (98.34 kHz) and at ff, 3.0 V, 85 C (97.65 kHz); its f0
+mismatch samples at ss_hot and ff_cold read 94.77 to 101.92 kHz, one ss_hot sample 0.23 kHz under the limit. The
+1 ms VDDA ramp (`make ramp-1ms`) calibrated after ready at 2.898 V and read 100.26 kHz. The design of the DDOFA
+and its budget are in `doc/ddofa.md`, the layout in `doc/layout.md`.
 
 ## Getting started
 
@@ -69,9 +70,9 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 ## CI
 
 `.ci/run` installs what the checks use, builds the d_cosim library, runs `make check` and prints the pending
-list and its own run time. The whole-circuit benches dominate: the sign-off run took 32.5 minutes on 8 cores
-(244 CPU minutes, mostly the nine THD and nine calibration transients), so on a 2-core machine it would need
-about two hours, beyond CI's limit. Shortening the THD run is listed with the other open work.
+list and its own run time. The whole-circuit benches dominate: the last sign-off run of `signoff/ovarc.toml` took
+229 CPU minutes (50 minutes on 8 cores while crossing runs shared them), mostly the nine THD and nine calibration
+transients on the extracted core, so a 2-core machine would need about two hours. That stays listed as open.
 
 ## Layout of the repository
 

@@ -44,32 +44,34 @@ the tuning range.
 
 ## Results
 
-Schematic figures from `signoff run signoff/ovarc.toml` (the noise row from `signoff sim ... noise`). The full
-table is in the README.
+The DDOFA and the R1 pair run as their extracted layout, the rest as schematic. Corner figures from `signoff sim
+signoff/ovarc.toml calib thd ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0`; noise, loop and start-up from the
+same command one capacitor change earlier. The full table is in the README.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| final code | 16 | 13 | 26 | 4 |
-| f0 after calibration (kHz) | 98.80 | 104.91 | 94.17 | 100.22 |
-| Q after calibration | 0.765 | 0.749 | 0.868 | 0.704 |
-| THD, 1 Vpp at 10 kHz (dBc) | -54.9 | -39.8 | -52.7 | -36.1 |
-| output noise, 100 Hz to 1 MHz (uV rms) | 142.7 | 102.8 | 155.2 | 128.1 |
-| worst DDOFA loop phase margin (deg) | 73.8 | 71.6 | 81.4 | 63.5 |
-| start-up settling (us) | 16.27 | 18.17 | 20.19 | 14.55 |
+| final code, half | 14, 1 | 11, 1 | 24, 0 | 2, 1 |
+| f0 after calibration (kHz) | 98.08 | 99.40 | 95.28 | 97.98 |
+| Q after calibration | 0.697 | 0.711 | 0.743 | 0.658 |
+| THD, 1 Vpp at 10 kHz (dBc) | -75.7 | -75.1 | -65.8 | -65.6 |
+| output noise, 100 Hz to 1 MHz (uV rms) | 125.5 | 98.6 | 120.9 | 129.4 |
+| worst DDOFA loop phase margin (deg) | 78.3 | 75.5 | 83.7 | 67.7 |
+| start-up settling (us) | 15.0 | 14.2 | 14.2 | 12.7 |
 
-Supply current at tt is 1.045 mA (VDDA 1.045 mA, VDDD below 1 uA with the logic frozen), and the passband gain
-at 10 kHz is +0.002 dB (`typ` bench). The comparator's offset sigma is 2.31 mV over 30 samples.
+Supply current at tt, the passband gain at 10 kHz and the comparator's offset sigma meet their rows in the last
+`signoff run signoff/ovarc.toml`; their figures from that run were not kept, and the first cut's 1.045 mA is not
+renewed here.
 
 The noise figure adds, node by node, what the kit's triode model leaves out: a lone triode unit at VDS = 0
 reads 0.77 to 0.82 of 4kT gds in `.noise`, and the bench scales the missing part through each resistor node's
 transfer to the output. ngspice has no periodic noise analysis, so the figure is the filter's noise at its
 calibrated operating point, with the replica and comparator idle.
 
-Before calibration the filter holds the reset code 10000, where f0 reads 101.9 kHz at tt, 119.2 kHz at ss_cold,
-75.1 kHz at ss_hot and 150.0 kHz at ff_cold (`signoff sim ... spread`, the -90 degree point of an AC run,
-schematic). The untrimmed differential output offset over 10 mismatch samples at tt has a mean of -15.6 mV and a
-sigma of 79.7 mV, so -254.7 to 223.5 mV at three sigma (`signoff sim ... offset`, schematic). The DDOFA input
-offsets set most of it.
+Before calibration the filter holds the reset code 10000, where f0 reads 105.0 kHz at tt and spans 76.8 to
+157.1 kHz over the corners (the -90 degree point of an AC run, `spread` in the last `signoff run
+signoff/ovarc.toml`, extracted DDOFA). The untrimmed differential output offset over 10 mismatch samples at tt spans
+-35.4 to 39.5 mV at three sigma about the mean (`offset` in the same run). The first cut's DDOFA gave -254.7 to
+223.5 mV there.
 
 ## Power-up
 

@@ -2,8 +2,8 @@
 
 The DDOFA (`cells/ddofa.spice`) forces v2 − v1 = v4 − v3 and delivers balanced currents, Io+ into its R node
 (`iop`) and Io− = −Io+ into its C node (`ion`). The second cut keeps the four parts of the first and changes the
-input and output stages, the bias chain and the compensation. Every figure below is from the schematic, at the
-named corner, with the run that made it.
+input and output stages, the bias chain and the compensation. Each figure below names its run and says whether
+the DDOFA was simulated from the schematic or from the extracted layout.
 
 ## Operation
 
@@ -38,76 +38,56 @@ so any capacitance on the R node becomes part of the integrator's resistor (see 
 
 ## Budget by device
 
+Figures come from three runs, named in each line: the sign-off run (`signoff run signoff/ovarc.toml`, DDOFA on the
+extracted core, mismatch rows), `signoff sim signoff/ovarc.toml ... --samples 0` at the four corners on the extracted
+core, and one-DDOFA scratch decks on the schematic (operating points and .noise), which are not part of the project.
+
 ### Offset, 4 mV σ
 
-Measured by `ddofa_offset` (integrator-2 connection, C node held at vcm), 30 samples, schematic:
-
-| Corner | Systematic | σ | Range |
-|---|---|---|---|
-| tt | −0.50 mV | 2.90 mV | −6.4 to 4.3 mV |
-| ss_cold | −0.47 mV | 2.90 mV | −6.6 to 4.3 mV |
-| ss_hot | −0.48 mV | 2.93 mV | −6.5 to 4.3 mV |
-| ff_cold | −0.51 mV | 2.87 mV | −6.4 to 4.3 mV |
-
-The four input devices are 60 µm² each at gm/ID 10. The kit draws their mismatch through the oxide thickness,
-about 0.15 % σ at this area, which moves β and |Vt| together; the input devices carry almost all of the 2.9 mV.
-A folding sink refers its current error with a weight of I/gm ≈ 14 µA / 40 µS = 0.35 V. With 0.4 V of W 2 µm
-degeneration (0.1 % σ of R) its share is about 0.5 mV for each sink. The loads, cascodes and output stage are
-divided by the gain stage's gain and do not show.
+Sign-off run, 30 samples: 4.25 mV at tt and 4.31 mV at ss_hot, so the target is missed by 8 %. The systematic
+part is −0.5 mV at every corner (`ddofa_offset`). An earlier version with 14 µA folding sinks read 2.90 mV at tt.
+The four input devices are 60 µm² each at gm/ID 10; the kit draws their mismatch through the oxide thickness,
+about 0.15 % σ at this area. A folding sink refers its current error with a weight of I/gm, now 17 µA / 40 µS =
+0.43 V, so its share grew with the sink current. A larger input area or less folded current are the ways back.
 
 ### Output current ratio Io−/Io+, 0.3 % σ
 
-From the same bench, port A at ±50 mV: σ 0.045 % at tt, 0.069 % at ss_cold, 0.039 % at ss_hot and 0.051 % at
-ff_cold (30 samples each). The ratio is set by the loop, which forces Io+ into R, and by how equally the two
-outputs follow the differential drive: the N pair and the P pair each split one tail, so their mismatch moves the
-common mode of Io+ and Io− (below) and hardly their ratio.
+Met in the sign-off run at tt and ss_hot (30 samples). The systematic part is 0.12 to 0.28 % over the corners
+(`ddofa_offset`, extracted core); it is common to replica and filter.
 
 ### Output common-mode current, ±20 nA
 
-Io+ + Io− with no mismatch (`ddofa_offset`): −2.3 nA at tt, −10.5 nA at ss_cold, −7.2 nA at ss_hot, +1.1 nA at
-ff_cold (scratch runs of the same bench with the final sizes). The residue is the P tail's Vds (0.4 to 1.0 V)
-against its diode's (1.5 to 1.7 V). Over mismatch σ is 16 to 19 nA: mismatch of xtp, xpd, xtn and xnp, which
-puts about 5 mV σ of offset on each R2 node.
+−2.5 to +2.2 nA over the corners with no mismatch (`ddofa_offset`, extracted core). The tail copies a diode fed by
+exact copies of both sinks, and the diode's drain sits on a copy of the P pair, so it sees the tail's Vds.
 
 ### Noise into the C node, below 4kT/R2
 
-Target: 0.24 pA/√Hz at 27 °C, 0.27 pA/√Hz at 85 °C. Measured (a .noise run of one DDOFA in the integrator-2
-connection into a noiseless 281 kΩ, at tt): 0.54 pA/√Hz at 10 kHz and 0.49 pA/√Hz at 100 kHz, so the target is
-missed by about 2×. By device, at 10 kHz:
-
-| Devices | Share of power |
-|---|---|
-| N tail xtn and its copy xnp | 64 % |
-| P tail xtp and its diode xpd | 12 % |
-| input devices xm1 to xm4 | 8 % |
-| folding sinks xna, xnb | 3 % |
-| output devices, ocm and tail bias (xpo, xpt) | the rest; xpo and xpt reach 25 % at 100 kHz |
-
-The output tails' noise is common to both outputs, and the loop turns the part that lands on iop into an equal
-current on ion, so the whole of it reaches the C node. The N tail has only 0.29 V of degeneration, because its
-source node sits one N-pair Vgs below oa. Ways out, not taken in this cut: RC-filter the P tail's gate so that
-xnp and xpd reach it only at DC, and raise ocm where the output nodes allow.
+Target 0.24 pA/√Hz at 27 °C. One-DDOFA .noise deck at tt, schematic: 0.60 pA/√Hz at 10 kHz and 0.44 pA/√Hz at
+100 kHz, so the target is missed by about 2×. The sinks xsa and xsb and their copies xnp1 and xnp2 carry about a
+sixth of the power each, the P tail and its diode most of the rest, the input devices 3 % each. The tail's and the
+copies' noise is common to both outputs, and the loop turns the part that lands on iop into an equal current on
+ion, so all of it reaches the C node. The filter's output noise row is still met (98.6 to 129.4 µV over the corners,
+`noise`, extracted core).
 
 ### Supply current
 
-75.7 µA a DDOFA at tt (75.3 to 76.7 µA over the corners), with its 10 µA ibn: the input tails 16 µA, loads 14 µA,
-bias legs 20 µA, CMFB 8 µA, output stage 8 µA and followers 2 µA. Six DDOFAs take 454 µA.
+77 µA a DDOFA at tt with its 10 µA ibn (one-DDOFA operating point, schematic): input tails 16 µA, loads 20 µA,
+bias legs 20 µA, CMFB about 11 µA, output stage 7.5 µA and followers 2.7 µA.
 
 ### Headroom at 3.0 V, ss_cold
 
-With all four pins at 0.7 V and at 1.3 V, every device in the signal path keeps at least 77 mV of Vds above the
-kit's Vdsat (xla, xlb at 1.3 V). The input tails keep more than 0.2 V. Current sources in moderate inversion
-run below the kit's Vdsat: the CMFB tails (−140 mV), xtn and xnp (−85 mV, equal by construction, so their
-currents still match), xbc and the follower sinks (−50 to −80 mV).
+With all four pins at 0.7 V and at 1.3 V every device in the signal path keeps at least 77 mV of Vds above the
+kit's Vdsat, and the input tails more than 0.2 V (one-DDOFA operating points). Current sources in moderate inversion
+(the CMFB tails, xbc and the follower sinks) run below the kit's Vdsat.
 
 ### Loop phase margin
 
-Loop bench (`loop`, schematic), worst of integrator 1, integrator 2 and the replica: 79.8° at tt, 99.9° at
-ss_cold, 81.2° at ss_hot, 79.8° at ff_cold; crossings from 3.6 MHz (ss_hot) to 7.3 MHz (ss_cold). CMFB: 79.0°
-to 92.5°, worst at ff_cold.
+`loop`, extracted core, worst of integrator 1, integrator 2 and the replica: 78.3° at tt, 75.5° at ss_cold, 83.7°
+at ss_hot and 67.7° at ff_cold, crossings 1.8 to 8.9 MHz; CMFB 65.8° to 78.1°. This run had Crep and C1, C2 before
+their last change.
 
 ### Peak output current
 
-2.9 µA into either output, against the target of twice the largest output current of a 1 Vpp input up to f0
-(2 × 1.8 µA = 3.6 µA). Not met: the complementary pairs give twice the standing current, and raising the tails
-would raise the noise above, which already misses its target.
+1.8 µA into either output (the sink current), against the target of twice the largest output current of a 1 Vpp
+input up to f0 (3.6 µA). Not met; the complementary stage that doubled it made the loop too fast for a grounded
+compensation capacitor, and a Miller capacitor cannot sit on these outputs (`doc/notes.md`).
