@@ -66,9 +66,9 @@ xpoa ion fa soa soa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps
 xpob iop fb sob sob sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
 xrda st soa vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.2 V, sets the output gm to about 1/(100 kOhm) for the loop
 xrdb st sob vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
-xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.9 uA at tt, copy of xpd, L 8 for 1/f
+xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.6 uA at tt, copy of xpd, L 8 for 1/f
 xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V
-xsa ion ibn ssa vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 1.95 uA at tt, the peak output current
+xsa ion ibn ssa vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 1.8 uA at tt, the peak output current
 xrsa ssa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.4 V
 xsb iop ibn ssb vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xsa
 xrsb ssb vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
