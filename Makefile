@@ -13,6 +13,7 @@ TEMP ?=
 all: cosim
 
 -include mk/logic.mk
+-include mk/flow.mk
 
 # one bench at one corner; CORNER takes a process (tt ss ff) or a corner name
 define bench_at_corner
