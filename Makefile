@@ -8,7 +8,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings crossings-blocks ramp-1ms gmid tune-step layout pex check test signoff cosim clean
+.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings crossings-blocks ramp-1ms gmid tune-step layout pex datasheet datasheet-runs check test signoff cosim clean
 
 all: cosim
 
@@ -91,6 +91,56 @@ pex: layout
 
 doc/core_layout.png: layout/plot.py layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ddofa.gds build/gds/rpair_r1.gds $@
+
+# datasheet curves and figures: AC and f0 before calibration at the four corners, THD against amplitude,
+# noise, calibration and untrimmed offset at tt
+DATASHEET_DIR := build/datasheet
+DATASHEET_CORES ?= 8
+DATASHEET_RUNS := $(foreach bench,thd calib noise ac spread offset,$(DATASHEET_DIR)/$(bench)/spec/values.csv)
+MODEL_SWEEP := build/model/sweep.csv
+
+# -20, -10, -6 and 0 dB re 1 Vpp differential, as the amplitude of each side
+THD_AMPLITUDES := 0.025,0.0790569,0.125297,0.25
+
+# With eight cores four commands run at once (THD four runs, AC two, calib and noise one each) and spread
+# and offset follow the first to finish, so the THD transients set the time. With fewer cores the commands
+# run one after another on DATASHEET_CORES runs each.
+ifeq ($(shell test $(DATASHEET_CORES) -ge 8 && echo wide),wide)
+DATASHEET_COMMANDS := 4
+THD_CORES := 4
+AC_CORES := 2
+else
+DATASHEET_COMMANDS := 1
+THD_CORES := $(DATASHEET_CORES)
+AC_CORES := $(DATASHEET_CORES)
+endif
+
+datasheet: cosim layout doc/core_layout.png
+	rm -rf $(DATASHEET_DIR)
+	$(MAKE) --no-print-directory -j$(DATASHEET_COMMANDS) datasheet-runs
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_DIR) doc --model $(MODEL_SWEEP)
+
+datasheet-runs: $(DATASHEET_RUNS)
+
+$(DATASHEET_DIR)/ac/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(AC_CORES) --out $(DATASHEET_DIR)/ac
+
+$(DATASHEET_DIR)/thd/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0 -j $(THD_CORES) --at amplitude=$(THD_AMPLITUDES) \
+	  --out $(DATASHEET_DIR)/thd
+
+$(DATASHEET_DIR)/calib/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) calib --corner tt --samples 0 -j 1 --out $(DATASHEET_DIR)/calib
+
+$(DATASHEET_DIR)/noise/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out $(DATASHEET_DIR)/noise
+
+$(DATASHEET_DIR)/spread/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) spread --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(AC_CORES) \
+	  --out $(DATASHEET_DIR)/spread
+
+$(DATASHEET_DIR)/offset/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 10 -j $(AC_CORES) --out $(DATASHEET_DIR)/offset
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -172,8 +172,8 @@ def startup():
     print(f"slowest_node = {outputs.index(slowest)}")
 
 
-def noise():
-    folder = run_dir()
+def noise_spectrum(folder, temperature):
+    """Frequency, the kit's output noise power and the power with the triode units' missing share added."""
     log = (folder / "run.log").read_text()
     found = {}
     for name in ("triode_psd", "triode_ohm", "trim_code"):
@@ -181,9 +181,6 @@ def noise():
         if not match:
             raise MeasurementError(f"run.log has no line '{name} = number'")
         found[name] = float(match.group(1))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if math.isnan(temperature):
-        raise MeasurementError("SIGNOFF_TEMP is not set")
     thermal = 4 * BOLTZMANN * (273.15 + temperature) * found["triode_ohm"]
     ratio = found["triode_psd"] / thermal
 
@@ -204,7 +201,14 @@ def noise():
     corrected = raw_power + added
     if np.any(corrected < 0):
         raise MeasurementError("the corrected noise power is negative somewhere in the band")
+    return frequency, raw_power, corrected, ratio
 
+
+def noise():
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if math.isnan(temperature):
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    frequency, raw_power, corrected, ratio = noise_spectrum(run_dir(), temperature)
     print(f"vn_uv = {measure.integrated_noise_uv(frequency, np.sqrt(corrected)):.3f}")
     print(f"vn_kit_uv = {measure.integrated_noise_uv(frequency, np.sqrt(np.abs(raw_power))):.3f}")
     print(f"triode_noise_ratio = {ratio:.4f}")

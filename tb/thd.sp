@@ -6,10 +6,11 @@
 .include $ROOT/tb/bench_supplies.inc
 .include $ROOT/tb/bench_logic.inc
 
-* 1 Vpp differential at 10 kHz through the driver's 1 kOhm
-vinp0 inp_src vcm sin(0 0.25 10k)
+* 10 kHz through the driver's 1 kOhm, amplitude per side (0.25 V is 1 Vpp differential)
+.param amplitude=0.25
+vinp0 inp_src vcm sin(0 {amplitude} 10k)
 rinp inp_src vinp 1k
-vinn0 inn_src vcm sin(0 -0.25 10k)
+vinn0 inn_src vcm sin(0 {-amplitude} 10k)
 rinn inn_src vinn 1k
 
 .options reltol=1e-4

@@ -2,6 +2,7 @@
 
 python3 tools/plot_calib.py build/signoff/ovarc/spec/calib/tt/calib.dat doc/calib_tt.png
 """
+import re
 import sys
 from pathlib import Path
 
@@ -13,8 +14,20 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ovarc import measure  # noqa: E402
+from ovarc.measure import MeasurementError  # noqa: E402
 
 BITS = ("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
+
+
+def netlist(folder):
+    """Which cells of a run were extracted, from the headers of its cells.spice."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells}: no such file, so the run's netlist is unknown")
+    extracted = re.findall(r"^\* (\S+), extracted by Magic", cells.read_text(), re.MULTILINE)
+    if not extracted:
+        return "schematic"
+    return f"extracted {' and '.join(extracted)}, the rest schematic"
 
 
 def main(record, picture):
@@ -37,9 +50,10 @@ def main(record, picture):
     bottom.set_ylabel("differential (V)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="lower right", fontsize=8)
-    figure.suptitle(f"calib bench, schematic ({Path(record).parent.name})", fontsize=10)
+    folder = Path(record).parent
+    figure.suptitle(f"calib bench at {folder.name}\n{netlist(folder)}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    figure.savefig(picture, dpi=90, metadata={"Software": "tools/plot_calib.py (make datasheet), generated"})
 
 
 if __name__ == "__main__":

@@ -60,6 +60,9 @@ make check    # pytest, then signoff run on each configuration in signoff/
 `make thd CORNER=ss VDD=3.0 TEMP=-40` runs one bench at one corner (a process with no locked corner is an
 error), `make gmid` remakes the gm/ID tables in `doc/gmid.md`, `make tune-step` prints the tuning string's half
 step against its code step, and `make crossings` runs the crossing corners and the VDDA ramp outside CI.
+`make datasheet` reruns the benches behind the curves of `doc/datasheet.md` in `build/datasheet`, redraws them
+and prints the figures it read. It assumes eight free cores; `DATASHEET_CORES=2` runs its commands one after
+another on two.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45
 (with XSPICE and `vlnggen`), Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff run`
