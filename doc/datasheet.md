@@ -92,8 +92,8 @@ too far. Each bit takes four cycles (precharge, integrate, settle, compare).
 Chopping cancels the input offsets of the replica's DDOFAs, which would otherwise integrate along with the
 reference, and the comparator's offset. The logic keeps the sum of both pass codes. `code` is that sum halved and
 `half` is its LSB, which raises the tuning string's current by about 2 %, half a code step. One code step moves f0
-by about 3.5 %, so the result lands within about half a step (1.8 %) of the replica's target. For example, passes that end on
-17 and 16 give code 10000 with `half` set, 16.5 steps.
+by about 3.5 %, so the result lands within about half a step (1.8 %) of the replica's target. For example, passes
+that end on 17 and 16 give code 10000 with `half` set, 16.5 steps.
 
 The code grows with the gate overdrive the triode pairs need, so slow and hot silicon reads high. At the four
 corners the SAR settles on these codes (the corner run below):
