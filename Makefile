@@ -8,7 +8,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise ac spread offset loop startup comparator crossings crossings-blocks ramp-1ms gmid tune-step layout pex check test signoff cosim clean
+.PHONY: all typ calib thd noise ac spread offset loop startup comparator model crossings crossings-blocks ramp-1ms gmid tune-step layout pex check test signoff cosim clean
 
 all: cosim
 
@@ -49,6 +49,11 @@ startup:
 
 comparator:
 	$(call bench_at_corner,comparator)
+
+# model at tt with its own whole-circuit THD run; spectrum, sweep and the datasheet's sweep table
+model: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+	$(PYTHON) tools/plot_model.py build/model/spec/model/tt build/model/sweep.csv doc/model_spectrum.png doc/model_sweep.png
 
 crossings: cosim layout
 	$(SIGNOFF) sim tb/crossings.toml calib --corner ss_hot_reslow,ff_hot_3v0 --samples 0 --out build/crossings/calib

@@ -1,0 +1,62 @@
+OVARC model_passives: triode pairs R1 and R2 driven out of phase about vcm, and the integrating capacitors
+
+.param vgate=0
+.include $ROOT/tb/model_bench.inc
+
+* x drives p to vcm + x and n to vcm - x, each through 1 kOhm and an ammeter
+vx xp vcm 0
+bxn xn vcm v = -v(xp, vcm)
+rr1p xp r1ps 1k
+vm1p r1ps r1p 0
+rr1n xn r1ns 1k
+vm1n r1ns r1n 0
+xr1 r1p r1n vg vcm vdda 0 rpair_r1
+rr2p xp r2ps 1k
+vm2p r2ps r2p 0
+rr2n xn r2ns 1k
+vm2n r2ns r2n 0
+xr2 r2p r2n vg vcm vdda 0 rpair_r2
+
+* C1 and C2 on vcm through an AC source
+vc1 c1 vcm dc 0 ac 0
+xc1 c1 0 capc1
+vc2 c2 vcm dc 0 ac 0
+xc2 c2 0 capc2
+
+.options reltol=1e-6 abstol=1e-15
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+source $ROOT/tb/model_vg.ngs
+
+* current into each pin over x = -0.5 to 0.5 V
+dc vx -0.5 0.5 0.01
+wrdata model_passives_pairs.dat v(vcm) v(r1p) v(r1n) i(vm1p) i(vm1n) v(r2p) v(r2n) i(vm2p) i(vm2n)
+
+* small-signal conductance of each side at x = 0, and the balance of the two
+dc vx -0.005 0.005 0.01
+let g1p = (i(vm1p)[1] - i(vm1p)[0])/(v(r1p)[1] - v(r1p)[0])
+let g1n = (i(vm1n)[1] - i(vm1n)[0])/(v(r1n)[1] - v(r1n)[0])
+let g2p = (i(vm2p)[1] - i(vm2p)[0])/(v(r2p)[1] - v(r2p)[0])
+let g2n = (i(vm2n)[1] - i(vm2n)[0])/(v(r2n)[1] - v(r2n)[0])
+let r1_kohm = 2/(g1p + g1n)/1e3
+let r2_kohm = 2/(g2p + g2n)/1e3
+let r1_balance_pct = 200*(g1p - g1n)/(g1p + g1n)
+let r2_balance_pct = 200*(g2p - g2n)/(g2p + g2n)
+echo "r1_kohm = $&r1_kohm"
+echo "r2_kohm = $&r2_kohm"
+echo "r1_balance_pct = $&r1_balance_pct"
+echo "r2_balance_pct = $&r2_balance_pct"
+
+* capacitors at 10 kHz
+alter vc1 ac = 1
+alter vc2 ac = 1
+ac lin 1 10k 10k
+wrdata model_passives_caps.dat i(vc1) i(vc2)
+let c1_pf = mag(i(vc1))/(2*pi*10e3)*1e12
+let c2_pf = mag(i(vc2))/(2*pi*10e3)*1e12
+echo "c1_pf = $&c1_pf"
+echo "c2_pf = $&c2_pf"
+.endc
+.end
