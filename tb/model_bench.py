@@ -266,9 +266,10 @@ def main():
 
     with open(folder / "model_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["amplitude_dbfs", "thd_dbc", "model"])
+        writer.writerow(["amplitude_dbfs", "amplitude_vpp", "thd_dbc", "model"])
         for level, value in sweep:
-            writer.writerow([f"{level:.1f}", f"{value:.3f}", "model_tt"])
+            amplitude_vpp = 4 * full_scale * 10 ** (level / 20)
+            writer.writerow([f"{level:.1f}", f"{amplitude_vpp:.5g}", f"{value:.3f}", "model_tt"])
     harmonics = frequency <= 2e6
     np.savetxt(folder / "model_spectrum.csv", np.column_stack([frequency[harmonics], spectrum[harmonics]]),
                delimiter=",", header="frequency_hz,dbc", comments="", fmt="%.6g")

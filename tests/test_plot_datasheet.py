@@ -11,18 +11,19 @@ from ovarc.measure import MeasurementError  # noqa: E402
 
 def test_model_sweep_sorted_by_amplitude(tmp_path):
     sweep = tmp_path / "sweep.csv"
-    sweep.write_text("amplitude_dbfs,thd_dbc\n0,-70.5\n-20,-95.25\n-6,-80\n")
+    sweep.write_text("amplitude_vpp,thd_dbc\n1,-70.5\n0.1,-95.25\n2,-80\n")
     level, thd = plot_datasheet.read_model_sweep(sweep)
-    assert np.array_equal(level, [-20, -6, 0])
-    assert np.array_equal(thd, [-95.25, -80, -70.5])
+    assert np.allclose(level, [-20, 0, 6.0206])
+    assert np.array_equal(thd, [-95.25, -70.5, -80])
 
 
 def test_model_sweep_not_built(tmp_path):
     assert plot_datasheet.read_model_sweep(tmp_path / "sweep.csv") is None
 
 
-@pytest.mark.parametrize("text", ["amplitude_dbfs,thd\n0,-70\n", "amplitude_dbfs,thd_dbc\n0,low\n",
-                                  "amplitude_dbfs,thd_dbc\n0,nan\n", "amplitude_dbfs,thd_dbc\n0\n", ""])
+@pytest.mark.parametrize("text", ["amplitude_vpp,thd\n1,-70\n", "amplitude_vpp,thd_dbc\n1,low\n",
+                                  "amplitude_vpp,thd_dbc\n1,nan\n", "amplitude_vpp,thd_dbc\n1\n",
+                                  "amplitude_vpp,thd_dbc\n0,-70\n", "amplitude_dbfs,thd_dbc\n0,-70\n", ""])
 def test_model_sweep_garbled(tmp_path, text):
     sweep = tmp_path / "sweep.csv"
     sweep.write_text(text)

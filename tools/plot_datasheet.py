@@ -59,14 +59,15 @@ def read_model_sweep(path):
         return None
     with path.open(newline="") as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or not {"amplitude_dbfs", "thd_dbc"} <= set(rows[0]):
-        raise MeasurementError(f"{path}: needs the columns amplitude_dbfs and thd_dbc")
+    if not rows or not {"amplitude_vpp", "thd_dbc"} <= set(rows[0]):
+        raise MeasurementError(f"{path}: needs the columns amplitude_vpp and thd_dbc")
     try:
-        table = np.array([[float(row["amplitude_dbfs"]), float(row["thd_dbc"])] for row in rows])
+        table = np.array([[float(row["amplitude_vpp"]), float(row["thd_dbc"])] for row in rows])
     except (TypeError, ValueError):
         raise MeasurementError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: holds nan or inf")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0):
+        raise MeasurementError(f"{path}: holds nan, inf or an amplitude that is not positive")
+    table[:, 0] = 20 * np.log10(table[:, 0])
     order = np.argsort(table[:, 0])
     return table[order, 0], table[order, 1]
 
