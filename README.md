@@ -42,19 +42,24 @@ met every binding row, the five-sample mismatch rows included, and ends SIGNOFF 
 | Supply current at tt, passband gain, comparator, SAR bench | | | | | | met in the sign-off run |
 | DDOFA offset sigma (mV) | at most 4 (project) | 4.25 | | 4.31 | | missed, pending |
 | Q window (project) | 0.67 to 0.74 | | | | 0.658 | missed, pending |
-| Model THD agreement, OpenROAD flow | | | | | | not built yet |
+| Model THD minus transistor THD (dB) | -3 to 3 | 1.74 | | | | met (model -73.9, transistors -75.7 dBc) |
+| Dynamic range, model (dB) | at least 70 (stretch) | 74.0 | | | | met (full scale 1.79 Vpp) |
+| Calibration logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.5, 0.290 | | | | met (slow and fast Liberty, 5 % derate) |
 
 The drawn core passes DRC, LVS and extraction (`signoff run signoff/core.toml`, SIGNOFF PASS) and its loop row.
 Outside CI, `make crossings` met f0 at ss_hot with res low (98.34 kHz) and at ff, 3.0 V, 85 C (97.65 kHz); its f0
 mismatch samples at ss_hot and ff_cold read 94.77 to 101.92 kHz, one ss_hot sample 0.23 kHz under the limit. The
 1 ms VDDA ramp (`make ramp-1ms`) calibrated after ready at 2.898 V and read 100.26 kHz. The design of the DDOFA
-and its budget are in `doc/ddofa.md`, the layout in `doc/layout.md`.
+and its budget are in `doc/ddofa.md`, the layout in `doc/layout.md`, the model in `doc/model.md` and the
+calibration logic with its flow in `doc/logic.md`.
 
 ## Getting started
 
 ```
 make typ      # whole filter plus calibration at tt, 3.3 V, 27 C
 make check    # pytest, then signoff run on each configuration in signoff/
+make model    # the model at tt from its block benches, with its spectrum and amplitude sweep
+make datasheet
 ```
 
 `make thd CORNER=ss VDD=3.0 TEMP=-40` runs one bench at one corner (a process with no locked corner is an
@@ -85,7 +90,8 @@ transients on the extracted core, so a 2-core machine would need about two hours
 | `rtl/` | the calibration SAR and its d_cosim wrapper |
 | `layout/` | the drawn core's gdstk script and its picture script (see `doc/layout.md`) |
 | `tb/` | ngspice testbenches, their post scripts and the SAR's SystemVerilog benches |
-| `ovarc/` | measurement code (THD, f0 and Q, noise, gain, settling) |
+| `ovarc/` | measurement code (THD, f0 and Q, noise, gain, settling) and the model of errors and noise (`doc/model.md`) |
+| `flow/` | the calibration logic's OpenROAD flow script, its constraints and report reader (`doc/logic.md`) |
 | `tests/` | pytest cases, inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and gm/ID tables |
+| `doc/` | datasheet, model, logic, layout, design review, design notes and gm/ID tables |

@@ -209,3 +209,66 @@ fF and the core row lost about 12 degrees of margin. Spines now sit near their p
 **A schematic cell in the analog configuration.** Listing `cap8p` (now `capc1`) as a cell with no layout made the core row fail
 as missed on the schematic. The core bench places the kit's MIM units directly.
 
+
+## Model of errors and noise
+
+**DC sweeps of the extracted DDOFA were slow.** Every point of a sweep needed dynamic gmin stepping, even at
+reltol 1e-4, and a larger itl2 made it eight times slower, so the first deck with all the DDOFA sweeps took over 7
+minutes for one of them. Each deck now holds one DDOFA and steps by 20 mV, about a minute a sweep.
+
+**The first model missed the transistors by 2.7 dB** (-73.0 against -75.7 dBc at tt). The static sweep of the C
+node left out the output pin's nonlinear junction capacitance. In a 10 kHz transient of the block the third
+harmonic of the leftover current led the static fit by 9 degrees, and with the two main terms about 110 degrees
+apart that phase matters. The pin's charge is now fitted from that transient, and the model reads -73.9 dBc.
+
+**Port A's common mode does not dominate.** We expected the +/-0.25 V common mode on each integrator-1 port to set
+the THD. A tailed pair with equal gates steers no differential current at any common mode, so the common mode acts
+only through its product with the small port difference, -93 dBc on its own. The R2 pair's square law returning
+through the common-mode second harmonic and DDOFA2's C-node current against the output swing set the THD, and
+partly cancel.
+
+**The fit of 1/Gm is rough at 1 MHz.** Above about 200 kHz the compensation zero gives 1/Gm a phase lead, so its
+s-squared term comes out negative and the fit reads about 20 % high at 1 MHz. Its effect on THD and noise is
+small, and it is left as it is.
+
+**The model's sweep and the datasheet's plot used different amplitudes.** The model wrote its sweep in dBFS of its
+own full scale (1.79 Vpp at tt), and the datasheet plotted it as dB re 1 Vpp. The sweep now carries each amplitude
+in Vpp differential as well, and the plot reads that column.
+
+## Calibration logic through the flow
+
+**OpenSTA's slack read as zero.** `sta::worst_slack_cmd` returns seconds, so a setup slack of 993 ns printed as
+0.000. The script uses `sta::worst_slack -max` and `-min`, which return the library's unit.
+
+**Unconstrained timing reads as a large pass.** With no constraint OpenSTA reports a slack of 1e39. `flow/sta.tcl`
+requires `check_setup` to pass, and `flow/figures.py` rejects slacks above 1e6 ns.
+
+**Reset removal against the clock tree's insertion delay.** With zero minimum input delay on `rst_n`, the tree's
+insertion delay (about 0.67 ns at the slow corner) made the removal check fail. The flow repaired it with three
+delay cells on `rst_n`, and nothing else was changed.
+
+**The flow's own LVS does not run.** ORFS `make lvs` stops on a pin count mismatch in the platform's CDL as
+installed, so the flow bench does not run it. DRC (KLayout, the platform's deck) and routing checks are run.
+
+## Datasheet runs
+
+**matplotlib was missing.** `tools/plot_calib.py` imported it, but nothing installed it. It is in
+`requirements.txt` now.
+
+**The committed layout picture was stale.** It still showed the DDOFA before its redraw. `make datasheet` now
+redraws it each time.
+
+**The calibration plot said "schematic"** while the run used the extracted DDOFA and R1 pair. Its title now comes
+from the run's netlist.
+
+**The filter follows the trial codes.** The old datasheet said that the filter holds code 10000 until `done`. The
+calib record shows the filter moving with every trial code, because it shares vg with the replica. The datasheet
+now says so.
+
+**THD rises 16 dB over the last 6 dB of input at tt**, more than the 12 dB that a third-order term gives, so a
+higher-order term takes over near full scale (`make datasheet`, -91.7 dBc at -6 dB and -75.7 dBc at 0 dB re
+1 Vpp). The row is met with a wide margin.
+
+**The trim search and the SAR settle on different codes** at ss_cold (12 with `half` clear against 11 with `half`
+set) and ss_hot (24 with `half` set against 24 with it clear). The `ac` bench's search is a replica trim search,
+not the SAR, so the datasheet's code table takes the SAR's codes from `calib`.
