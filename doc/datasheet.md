@@ -144,10 +144,12 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 | sign-off run | the last `signoff run signoff/ovarc.toml` (SIGNOFF OPEN on the rows in `signoff/pending`); the figures of the rows it met were not kept |
 | datasheet run | `make datasheet` on this circuit (runs in `build/datasheet`) |
 | logic run | `make logic-bench` and `make reset-test` in Icarus on this RTL |
+| model run | `make model`: the model bench at tt, its block decks and its own whole-circuit THD run |
+| flow run | `signoff sim signoff/ovarc.toml flow logic reset`: the OpenROAD flow of this RTL on sky130hd |
+| passives run | `signoff sim signoff/ovarc.toml passives --corner tt,ss_cold,ss_hot,ff_cold --samples 0` |
 | crossing run | `make crossings`, outside CI |
 
-"Typical" is the tt figure and "worst" the figure nearest a limit over the corners. Rows of the model and of the
-logic's OpenROAD flow are not built yet.
+"Typical" is the tt figure and "worst" the figure nearest a limit over the corners.
 
 | Row | Limit | Typical | Worst | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -159,7 +161,7 @@ logic's OpenROAD flow are not built yet.
 | DDOFA loop phase margin, worst DDOFA (deg) | at least 55 | 78.3 | 67.7 (ff_cold) | extracted | earlier corner run | met |
 | Calibration cycles after reset release | at most 80 | 66 | 66 (every corner) | extracted | corner run | met |
 | Supply current, VDDA and VDDD, at tt (mA) | at most 1.4 | met | | extracted | sign-off run | met |
-| Model THD minus transistor THD at tt (dB) | -3 to 3 | | | model | | not built yet |
+| Model THD minus transistor THD at tt (dB) | -3 to 3 | 1.74 | | model against extracted | model run | met |
 | Comparator offset sigma, 30 samples (mV) | at most 3 | met | met | schematic | sign-off run | met |
 | Passband gain at 10 kHz, tt (dB) | -0.5 to 0.5 | met | | extracted | sign-off run | met |
 | Q after calibration | 0.6 to 0.85 | 0.697 | 0.658 (ff_cold) | extracted | corner run | met |
@@ -167,11 +169,11 @@ logic's OpenROAD flow are not built yet.
 | Start-up settling (us) | at most 20 | 15.0 | 15.0 (tt) | extracted | earlier corner run | met |
 | SAR bench failures | 0 | 0 | | RTL | logic run | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | logic run | met |
-| Flow routing and DRC violations | 0 | | | flow | | not built yet |
-| Flow setup slack (ns) | at least 0 | | | flow | | not built yet |
-| Flow hold slack (ns) | at least 0 | | | flow | | not built yet |
+| Flow routing and DRC violations | 0 | 0 | | routed layout | flow run | met |
+| Flow setup slack (ns) | at least 0 | 993.5 | 993.5 (slow) | routed layout, OpenRCX | flow run | met |
+| Flow hold slack (ns) | at least 0 | 0.290 | 0.290 (fast) | routed layout, OpenRCX | flow run | met |
 | THD stretch (dBc) | at most -50 | -75.7 | -65.6 (ff_cold) | extracted | corner run | met |
-| Dynamic range, stretch (dB) | at least 70 | | | model | | not built yet |
+| Dynamic range, stretch (dB) | at least 70 | 74.0 | | model | model run | met |
 | f0 at the reset code 10000 (kHz) | none | 105.0 | 76.8 (ss_hot) to 157.1 (ff_cold) | extracted | datasheet run | printed |
 | Untrimmed output offset, 10 samples at tt (mV) | none | 2.1 mean | -35.4 to 39.5 (3 sigma) | extracted | datasheet run | printed |
 | f0 at -90 degrees in an AC run after a trim search (kHz) | 95 to 105 | 99.93 | 104.25 (ss_cold) | extracted | datasheet run | met |
@@ -179,9 +181,11 @@ logic's OpenROAD flow are not built yet.
 | DDOFA output current ratio sigma, 30 samples (%) | at most 0.3 | met | met | extracted | sign-off run | met |
 | DDOFA output common-mode current (nA) | -20 to 20 | | -2.5 to 2.2 over the corners | extracted | block corner run | met |
 | Q after calibration, design window | 0.67 to 0.74 | 0.697 | 0.658 (ff_cold), 0.743 (ss_hot) | extracted | corner run | missed, pending |
+| R1 pair, p side against n side (%) | -0.5 to 0.5 | 0.00 | 0.00 | extracted | passives run | met |
+| R2 pair, p side against n side (%) | -0.5 to 0.5 | 0.00 | 0.00 | schematic | passives run | met |
 
 The first 23 rows are the specification's. Of these, the two stretch rows and the two printed figures gate
-nothing. The last five rows are the project's own targets.
+nothing. The last seven rows are the project's own targets.
 
 Outside CI, the crossing run met f0 at ss_hot with the resistors low (98.34 kHz) and at ff, 3.0 V, 85 C
 (97.65 kHz). Its mismatch samples at ss_hot and ff_cold read 94.77 to 101.92 kHz, and one ss_hot sample falls
@@ -200,8 +204,10 @@ falls past -180 degrees, because the DDOFA loops add their own lag there.
 THD of the calibrated filter at 10 kHz and tt, for inputs of -20, -10, -6 and 0 dB re 1 Vpp differential
 (`thd` with its `amplitude` parameter, datasheet run). It reads -102.7, -96.3, -91.7 and -75.7 dBc. Over the last
 6 dB it rises by 16 dB, faster than the 12 dB of a third-order term, which points to a higher-order term near full
-scale. The Python model's amplitude sweep is drawn from `build/model/sweep.csv` once `make model` has written it,
-with its amplitude in dB re 1 Vpp, and the plot says so where it has not.
+scale. The line is the Python model's amplitude sweep at tt (`make model`), which reads -73.9 dBc at 1 Vpp and
+reaches -40 dBc at 1.79 Vpp differential, the full scale of the dynamic range. The model follows the transistors
+from -10 dB upward. At -20 dB the transistor run sits about 15 dB above the model, where the harmonics are down
+at the level that the run's tolerances leave in the record.
 
 ![Output noise density](datasheet_noise.png)
 
