@@ -22,29 +22,33 @@ gate voltage of every triode resistor through a 5-bit res_high_po string.
 ## Results
 
 The DDOFA and the R1 pair are drawn (`layout/core.py`) and every whole-circuit row below runs on their extracted
-netlist, with the rest of the circuit as schematic. The corner figures come from `signoff sim signoff/ovarc.toml
-calib thd ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on the final circuit; noise, loop and start-up from the
-same command one capacitor change earlier (Crep, C1 and C2). `signoff run signoff/ovarc.toml` on the final circuit
-met every binding row, the five-sample mismatch rows included, and ends SIGNOFF OPEN on the rows in
-`signoff/pending`; its passing figures were not kept.
+netlist, with the rest of the circuit as schematic. Every figure comes from the sign-off run of `.ci/run` on a
+clean clone of commit a3fa4dc (`signoff run signoff/ovarc.toml`, 26 rows). It met every row of the specification,
+the five-sample mismatch rows at tt included, and ended SIGNOFF OPEN on the rows in `signoff/pending`. The model
+row compares the Python model with its own whole-circuit run at tt, and the flow rows come from the routed SAR.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| f0 after calibration (kHz) | 95 to 105 | 98.08 | 99.40 | 95.28 | 97.98 | met, mismatch at tt met |
+| f0 after calibration (kHz) | 95 to 105 | 98.08 | 99.40 | 95.28 | 97.98 | met |
+| f0, 5 mismatch samples at tt (kHz) | 95 to 105 | 97.33 to 101.51 | | | | met |
 | Q after calibration | 0.6 to 0.85 | 0.697 | 0.711 | 0.743 | 0.658 | met |
-| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -75.1 | -65.8 | -65.6 | met, mismatch at tt met |
-| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 125.5 | 98.6 | 120.9 | 129.4 | met |
+| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -75.1 | -65.8 | -65.6 | met |
+| THD, 5 mismatch samples at tt (dBc) | at most -40 | -76.4 to -73.6 | | | | met |
+| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 126.1 | 98.5 | 119.7 | 132.1 | met |
 | DDOFA loop phase margin (deg) | at least 55 | 78.3 | 75.5 | 83.7 | 67.7 | met |
 | CMFB phase margin (deg) | at least 55 | 75.6 | 65.8 | 78.1 | 69.6 | met |
-| Start-up settling (us) | at most 20 | 15.0 | 14.2 | 14.2 | 12.7 | met |
-| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 99.9 | 104.3 | 100.3 | 98.7 | met |
+| Start-up settling (us) | at most 20 | 11.9 | 11.2 | 13.1 | 11.6 | met |
 | Calibration cycles | at most 80 | 66 | 66 | 66 | 66 | met |
-| Supply current at tt, passband gain, comparator, SAR bench | | | | | | met in the sign-off run |
-| DDOFA offset sigma (mV) | at most 4 (project) | 4.25 | | 4.31 | | missed, pending |
-| Q window (project) | 0.67 to 0.74 | | | | 0.658 | missed, pending |
+| Supply current (mA) | at most 1.4 | 0.505 | | | | met |
+| Passband gain at 10 kHz (dB) | -0.5 to 0.5 | -0.027 | | | | met |
+| Comparator offset sigma, 30 samples (mV) | at most 3 | 2.31 | | | | met |
 | Model THD minus transistor THD (dB) | -3 to 3 | 1.74 | | | | met (model -73.9, transistors -75.7 dBc) |
 | Dynamic range, model (dB) | at least 70 (stretch) | 74.0 | | | | met (full scale 1.79 Vpp) |
-| Calibration logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.5, 0.290 | | | | met (slow and fast Liberty, 5 % derate) |
+| SAR bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | met |
+| SAR flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.5, 0.290 | | | | met (slow and fast Liberty, 5 % derate) |
+| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 99.9 | 104.3 | 100.3 | 98.7 | met |
+| DDOFA offset sigma, 30 samples (mV) | at most 4 (project) | 4.25 | | 4.31 | | missed, pending (a candidate fix is in the pending row) |
+| Q window (project) | 0.67 to 0.74 | 0.697 | 0.711 | 0.743 | 0.658 | missed, out of reach after three attempts |
 
 The drawn core passes DRC, LVS and extraction (`signoff run signoff/core.toml`, SIGNOFF PASS) and its loop row.
 Outside CI, `make crossings` met f0 at ss_hot with res low (98.34 kHz) and at ff, 3.0 V, 85 C (97.65 kHz); its f0
@@ -78,9 +82,10 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 ## CI
 
 `.ci/run` installs what the checks use, builds the d_cosim library, runs `make check` and prints the pending
-list and its own run time. The whole-circuit benches dominate: the last sign-off run of `signoff/ovarc.toml` took
-229 CPU minutes (50 minutes on 8 cores while crossing runs shared them), mostly the nine THD and nine calibration
-transients on the extracted core, so a 2-core machine would need about two hours. That stays listed as open.
+list and its own run time. The whole-circuit benches dominate: the clean-clone run of a3fa4dc took 2657 s on 8
+cores here (258 CPU minutes, with two other simulations sharing the cores), mostly the nine THD and nine
+calibration transients on the extracted core, 10 to 14 minutes each, and the model's own THD run. The previous
+landing took 1530 s on the CI machine. A 2-core machine would need over two hours, which stays listed as open.
 
 ## Layout of the repository
 

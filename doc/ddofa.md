@@ -44,11 +44,31 @@ core, and one-DDOFA scratch decks on the schematic (operating points and .noise)
 
 ### Offset, 4 mV σ
 
-Sign-off run, 30 samples: 4.25 mV at tt and 4.31 mV at ss_hot, so the target is missed by 8 %. The systematic
-part is −0.5 mV at every corner (`ddofa_offset`). An earlier version with 14 µA folding sinks read 2.90 mV at tt.
-The four input devices are 60 µm² each at gm/ID 10; the kit draws their mismatch through the oxide thickness,
-about 0.15 % σ at this area. A folding sink refers its current error with a weight of I/gm, now 17 µA / 40 µS =
-0.43 V, so its share grew with the sink current. A larger input area or less folded current are the ways back.
+Clean-clone CI sign-off run of a3fa4dc, 30 samples: 4.25 mV at tt and 4.31 mV at ss_hot, so the target is missed
+by 8 %. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
+
+The kit draws the mismatch of a g5v0d10v5 device as a threshold shift alone, 12 mV·µm/√(WL) for the PMOS and
+8.2 mV·µm/√(WL) for the NMOS, and that of a res_high_po body as 2.06 %·µm/√(WL). We split the offset by rerunning
+the same 30 seeds in scratch decks with the mismatch of every device outside one group turned off (each other
+instance gets `mult=1e12`, which enters only the mismatch term). At tt:
+
+| Group | σ, schematic | σ, extracted |
+|---|---|---|
+| input devices xm1 to xm4 | 3.06 mV | 3.87 mV |
+| load resistors xrla, xrlb (W 0.35 µm) | 1.55 mV | 1.28 mV |
+| cascoded loads xla, xlb | 0.76 mV | 0.77 mV |
+| sink resistors xrna, xrnb | 0.73 mV | 0.59 mV |
+| folding sinks xna, xnb | 0.61 mV | 0.57 mV |
+| keep-alive sinks xka, xkb | 0.29 mV | 0.34 mV |
+| every other device | under 0.03 mV | under 0.03 mV |
+| all | 3.09 mV | 4.25 mV |
+
+The input devices carry about three quarters of the variance (2 × 12 mV/√60 = 3.1 mV by hand). The extracted core
+draws each device as two fingers, so the same seeds land on other draws. The folding sinks refer only 0.6 mV to the
+input, because their 0.4 V of degeneration sets their current. Doubling the input devices met the target but
+moved calibrated f0 to 107.7 kHz at ss_cold. Widening the load resistors to W 1.4 µm and the loads to W 48 L 4
+read 3.57 and 3.58 mV with every f0, Q and THD row met in `signoff sim` (see `signoff/pending`); it is not in this
+circuit yet.
 
 ### Output current ratio Io−/Io+, 0.3 % σ
 

@@ -272,3 +272,20 @@ higher-order term takes over near full scale (`make datasheet`, -91.7 dBc at -6 
 **The trim search and the SAR settle on different codes** at ss_cold (12 with `half` clear against 11 with `half`
 set) and ss_hot (24 with `half` set against 24 with it clear). The `ac` bench's search is a replica trim search,
 not the SAR, so the datasheet's code table takes the SAR's codes from `calib`.
+
+## DDOFA offset
+
+**The offset was blamed on the folding sinks.** The extracted 4.25 mV was read as the 17 uA sinks' larger I/gm
+weight. A split by device group over the same 30 seeds shows that the input devices carry about three quarters of
+the variance and the W 0.35 um load resistors come next, while the degenerated sinks refer only about 0.6 mV to
+the input (`doc/ddofa.md`). The candidate fix widens the load resistors and the loads.
+
+**Larger input devices move f0.** Doubling the input devices to 120 um2 met the offset target but pushed calibrated
+f0 to 107.7 kHz at ss_cold, most likely through the gate capacitance on the R node. That attempt was dropped.
+
+**calib and thd need the co-simulation library.** On a fresh worktree they stop with "d_cosim failed to load
+simulation binary". Run `make cosim` first.
+
+**A run folder's deck gives other samples under plain ngspice.** Rerunning a signoff run folder's `run.sp` by hand
+draws other mismatch values, even with the same seed option. Set `SPICE_USERINIT_DIR` to the run's `spice/` folder
+so that the same start-up file is read.
