@@ -70,7 +70,7 @@ vcm above vdda forward-biases that junction. The testbenches bring vcm, vrefp, v
 VDDA over 2 us. VDDA and VDDD may come up in either order, because the logic waits for `ready` from the supply
 detector, which rises once VDDA is above about 2.9 V (2.896 to 2.899 V over the corners, `tb/detect.sp`).
 
-Every DDOFA output settles within 10 mV within 20 us of both supplies being up (15.0 us at tt). The logic covers
+Every DDOFA output settles within 10 mV within 20 us of both supplies being up (11.9 us at tt, 13.1 us at ss_hot, sign-off run). The logic covers
 this with its own wait of 24 cycles after `ready`, so reset may be released as soon as both supplies are up. A
 1 ms VDDA ramp (`make ramp-1ms`) calibrated once `ready` rose at 2.898 V and read f0 = 100.26 kHz.
 
@@ -139,9 +139,8 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 | Run | What was run |
 |---|---|
 | corner run | `signoff sim signoff/ovarc.toml calib thd ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on this circuit |
-| earlier corner run | the same command for `noise`, `loop` and `startup`, one change of Crep, C1 and C2 before this circuit |
 | block corner run | `ddofa_offset` at the four corners, no mismatch |
-| sign-off run | the last `signoff run signoff/ovarc.toml` (SIGNOFF OPEN on the rows in `signoff/pending`); the figures of the rows it met were not kept |
+| sign-off run | `signoff run signoff/ovarc.toml` in `.ci/run` on a clean clone of commit a3fa4dc (SIGNOFF OPEN on the rows in `signoff/pending`) |
 | datasheet run | `make datasheet` on this circuit (runs in `build/datasheet`) |
 | logic run | `make logic-bench` and `make reset-test` in Icarus on this RTL |
 | model run | `make model`: the model bench at tt, its block decks and its own whole-circuit THD run |
@@ -154,19 +153,19 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 | Row | Limit | Typical | Worst | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | f0 after calibration (kHz) | 95 to 105 | 98.08 | 95.28 (ss_hot) | extracted | corner run | met |
-| f0 after calibration, 5 mismatch samples at tt (kHz) | 95 to 105 | met | met | extracted | sign-off run | met |
+| f0 after calibration, 5 mismatch samples at tt (kHz) | 95 to 105 | 97.33 to 101.51 | 97.33 (sample 4) | extracted | sign-off run | met |
 | THD, 1 Vpp at 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -65.6 (ff_cold) | extracted | corner run | met |
-| THD, 5 mismatch samples at tt (dBc) | at most -40 | met | met | extracted | sign-off run | met |
-| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 125.5 | 129.4 (ff_cold) | extracted, .noise | earlier corner run | met |
-| DDOFA loop phase margin, worst DDOFA (deg) | at least 55 | 78.3 | 67.7 (ff_cold) | extracted | earlier corner run | met |
+| THD, 5 mismatch samples at tt (dBc) | at most -40 | -76.4 to -73.6 | -73.6 (sample 4) | extracted | sign-off run | met |
+| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 126.1 | 132.1 (ff_cold) | extracted, .noise | sign-off run | met |
+| DDOFA loop phase margin, worst DDOFA (deg) | at least 55 | 78.3 | 67.7 (ff_cold) | extracted | sign-off run | met |
 | Calibration cycles after reset release | at most 80 | 66 | 66 (every corner) | extracted | corner run | met |
-| Supply current, VDDA and VDDD, at tt (mA) | at most 1.4 | met | | extracted | sign-off run | met |
+| Supply current, VDDA and VDDD, at tt (mA) | at most 1.4 | 0.505 | | extracted | sign-off run | met |
 | Model THD minus transistor THD at tt (dB) | -3 to 3 | 1.74 | | model against extracted | model run | met |
-| Comparator offset sigma, 30 samples (mV) | at most 3 | met | met | schematic | sign-off run | met |
-| Passband gain at 10 kHz, tt (dB) | -0.5 to 0.5 | met | | extracted | sign-off run | met |
+| Comparator offset sigma, 30 samples (mV) | at most 3 | 2.31 | | schematic | sign-off run | met |
+| Passband gain at 10 kHz, tt (dB) | -0.5 to 0.5 | -0.027 | | extracted | sign-off run | met |
 | Q after calibration | 0.6 to 0.85 | 0.697 | 0.658 (ff_cold) | extracted | corner run | met |
-| CMFB phase margin, worst DDOFA (deg) | at least 55 | 75.6 | 65.8 (ss_cold) | extracted | earlier corner run | met |
-| Start-up settling (us) | at most 20 | 15.0 | 15.0 (tt) | extracted | earlier corner run | met |
+| CMFB phase margin, worst DDOFA (deg) | at least 55 | 75.6 | 65.8 (ss_cold) | extracted | sign-off run | met |
+| Start-up settling (us) | at most 20 | 11.9 | 13.1 (ss_hot) | extracted | sign-off run | met |
 | SAR bench failures | 0 | 0 | | RTL | logic run | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | logic run | met |
 | Flow routing and DRC violations | 0 | 0 | | routed layout | flow run | met |
@@ -178,9 +177,9 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 | Untrimmed output offset, 10 samples at tt (mV) | none | 2.1 mean | -35.4 to 39.5 (3 sigma) | extracted | datasheet run | printed |
 | f0 at -90 degrees in an AC run after a trim search (kHz) | 95 to 105 | 99.93 | 104.25 (ss_cold) | extracted | datasheet run | met |
 | DDOFA input offset sigma, 30 samples at tt and ss_hot (mV) | at most 4 | 4.25 | 4.31 (ss_hot) | extracted | sign-off run | missed, pending |
-| DDOFA output current ratio sigma, 30 samples (%) | at most 0.3 | met | met | extracted | sign-off run | met |
+| DDOFA output current ratio sigma, 30 samples (%) | at most 0.3 | 0.004 | 0.011 (ss_hot) | extracted | sign-off run | met |
 | DDOFA output common-mode current (nA) | -20 to 20 | | -2.5 to 2.2 over the corners | extracted | block corner run | met |
-| Q after calibration, design window | 0.67 to 0.74 | 0.697 | 0.658 (ff_cold), 0.743 (ss_hot) | extracted | corner run | missed, pending |
+| Q after calibration, design window | 0.67 to 0.74 | 0.697 | 0.658 (ff_cold), 0.743 (ss_hot) | extracted | corner run | missed, out of reach after three recorded attempts (`doc/attempts/`) |
 | R1 pair, p side against n side (%) | -0.5 to 0.5 | 0.00 | 0.00 | extracted | passives run | met |
 | R2 pair, p side against n side (%) | -0.5 to 0.5 | 0.00 | 0.00 | schematic | passives run | met |
 
@@ -212,8 +211,7 @@ at the level that the run's tolerances leave in the record.
 ![Output noise density](datasheet_noise.png)
 
 The differential output noise density at tt, at the code that the trim search finds (`noise`, datasheet run, 126.1
-uV rms on this circuit against 125.5 uV in the earlier corner run). The kit's triode model reads 0.77 to 0.82 of
-4kT gds for a lone triode unit at VDS = 0, so the bench adds the missing share node by node through each resistor
+uV rms, as in the sign-off run). The kit's triode model reads 0.77 to 0.82 of 4kT gds for a lone triode unit at VDS = 0, so the bench adds the missing share node by node through each resistor
 node's transfer to the output (dashed, the kit's figure alone). ngspice has no periodic noise analysis, so this is
 the noise of the filter at its calibrated operating point, with the replica and comparator idle.
 
