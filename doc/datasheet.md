@@ -211,9 +211,10 @@ at the level that the run's tolerances leave in the record.
 ![Output noise density](datasheet_noise.png)
 
 The differential output noise density at tt, at the code that the trim search finds (`noise`, datasheet run, 126.1
-uV rms, as in the sign-off run). The kit's triode model reads 0.77 to 0.82 of 4kT gds for a lone triode unit at VDS = 0, so the bench adds the missing share node by node through each resistor
-node's transfer to the output (dashed, the kit's figure alone). ngspice has no periodic noise analysis, so this is
-the noise of the filter at its calibrated operating point, with the replica and comparator idle.
+uV rms, as in the sign-off run). The kit's triode model reads 0.77 to 0.82 of 4kT gds for a lone triode unit at VDS
+= 0, so the bench adds the missing share node by node through each resistor node's transfer to the output (dashed,
+the kit's figure alone). ngspice has no periodic noise analysis, so this is the noise of the filter at its
+calibrated operating point, with the replica and comparator idle.
 
 ## Uncalibrated f0 and untrimmed offset
 
