@@ -102,9 +102,9 @@ kit's Vdsat, and the input tails more than 0.2 V (one-DDOFA operating points). C
 
 ### Loop phase margin
 
-`loop`, extracted core, worst of integrator 1, integrator 2 and the replica: 78.3° at tt, 75.5° at ss_cold, 83.7°
-at ss_hot and 67.7° at ff_cold, crossings 1.8 to 8.9 MHz; CMFB 65.8° to 78.1°. This run had Crep and C1, C2 before
-their last change.
+`loop`, extracted core, worst of integrator 1, integrator 2 and the replica, in the clean-clone CI sign-off run of
+a3fa4dc: 78.3° at tt, 75.5° at ss_cold, 83.7° at ss_hot and 67.7° at ff_cold; CMFB 65.8° to 78.1°. An earlier
+corner run with the same margins put the crossings at 1.8 to 8.9 MHz.
 
 ### Peak output current
 

@@ -289,3 +289,15 @@ simulation binary". Run `make cosim` first.
 **A run folder's deck gives other samples under plain ngspice.** Rerunning a signoff run folder's `run.sp` by hand
 draws other mismatch values, even with the same seed option. Set `SPICE_USERINIT_DIR` to the run's `spice/` folder
 so that the same start-up file is read.
+
+## Sign-off configuration
+
+**`out_of_reach` takes files.** The Q window's three attempts were first written into the row as sentences, and the
+sign-off run of a3fa4dc stopped on that row with "there is no file". Each attempt is now a short record in
+`doc/attempts/`, and the row names those files. That change came after the run, so no sign-off run has read it
+yet.
+
+**CI over its 30-minute aim.** The clean-clone run of a3fa4dc took 2657 s on 8 cores here. The model's own
+whole-circuit THD run (12 minutes) and the flow (2 minutes) add to the 18 calib and THD transients, 10 to 14
+minutes each, and two other simulations shared the cores. The sum, 258 CPU minutes, is already over 30 minutes on
+8 cores, so the whole-circuit runs themselves must get shorter. This is listed in `signoff/pending`.
