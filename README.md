@@ -85,8 +85,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 list and its own run time. The whole-circuit benches dominate: the clean-clone run of a3fa4dc took 2657 s on 8
 cores here (258 CPU minutes, with two other simulations sharing the cores), mostly the nine THD and nine
 calibration transients on the extracted core, 10 to 14 minutes each, and the model's own THD run. The previous
-landing took 1530 s on the CI machine. The 258 CPU minutes alone exceed 30 minutes on 8 cores, and a 2-core machine would need over two hours; both stay
-listed as open.
+landing took 1530 s on the CI machine. The 258 CPU minutes alone exceed 30 minutes on 8 cores, and a 2-core
+machine would need over two hours. Both stay listed as open.
 
 ## Layout of the repository
 
