@@ -1,7 +1,7 @@
 """Model of the biquad's errors and noise, one half at a time, with its parameters fitted to block benches."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -313,6 +313,46 @@ def output_record(model, amplitude, frequency=TONE):
 def thd_dbc(model, amplitude, frequency=TONE):
     time, value = output_record(model, amplitude, frequency)
     return measure.thd_dbc(time, value, frequency, PERIODS, points_per_period=POINTS // PERIODS)
+
+
+# where the distortion comes from: the same filter with some terms removed
+
+SPLIT_TONE = 50e3
+SPLIT = {
+    "full": {},
+    "ddofa_linear": {"ddofa_linear": True},
+    "triode_linear": {"triode_orders": range(2, 8)},
+    "triode_even_removed": {"triode_orders": (2, 4, 6)},
+    "triode_odd_removed": {"triode_orders": (3, 5, 7)},
+}
+
+
+def linear_ddofa(ddofa):
+    """The DDOFA with every term of second order and above removed."""
+    def first_order(poly):
+        kept = np.array(poly.coefficients, dtype=float)
+        if kept.ndim == 1:
+            kept[2:] = 0.0
+        else:
+            rows, columns = np.indices(kept.shape)
+            kept[rows + columns >= 2] = 0.0
+        return type(poly)(kept)
+    return replace(ddofa, port=first_order(ddofa.port), output_error=first_order(ddofa.output_error),
+                   leftover=first_order(ddofa.leftover), charge=first_order(ddofa.charge))
+
+
+def variant(filter_model, ddofa_linear=False, triode_orders=()):
+    """The filter with the DDOFAs made linear and/or the listed orders of the triode currents removed."""
+    def changed(half):
+        return replace(half, ddofa=linear_ddofa(half.ddofa) if ddofa_linear else half.ddofa,
+                       r1=Triode(half.r1.current.without(*triode_orders)),
+                       r2=Triode(half.r2.current.without(*triode_orders)))
+    return replace(filter_model, plus=changed(filter_model.plus), minus=changed(filter_model.minus))
+
+
+def thd_split(filter_model, amplitude=HALF_AMPLITUDE, frequency=SPLIT_TONE):
+    """THD in dBc of the filter and of each variant in SPLIT, by name."""
+    return {name: thd_dbc(variant(filter_model, **options), amplitude, frequency) for name, options in SPLIT.items()}
 
 
 def spectrum_dbc(model, amplitude, frequency=TONE):

@@ -263,6 +263,7 @@ def main():
     full_scale = model.full_scale(filter_model)
     sweep = model.amplitude_sweep(filter_model, full_scale)
     frequency, spectrum = model.spectrum_dbc(filter_model, model.HALF_AMPLITUDE)
+    split = model.thd_split(filter_model)
 
     with open(folder / "model_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -289,6 +290,7 @@ def main():
         "noise_model_uv": noise_uv,
         "vg_v": vg, "code": code, "half": half,
     }
+    figures.update({f"thd50_{name}_dbc": value for name, value in split.items()})
     figures.update(filter_model.figures)
     for name, value in figures.items():
         if not math.isfinite(value):

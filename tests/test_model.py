@@ -154,3 +154,25 @@ def test_bench_without_its_environment_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_split_puts_a_triode_cubic_under_the_odd_terms():
+    filter_model, _, r2 = ideal_filter()
+    cubic = model.Triode(model.Poly(np.array([0.0, 1 / r2, 0.0, -0.2 / r2])))
+    for name in ("plus", "minus"):
+        setattr(filter_model, name, model.Half(**{**getattr(filter_model, name).__dict__, "r2": cubic}))
+    split = model.thd_split(filter_model)
+    assert -70 < split["full"] < -30
+    assert split["triode_even_removed"] == pytest.approx(split["full"], abs=0.1)
+    assert split["ddofa_linear"] == pytest.approx(split["full"], abs=0.1)
+    assert split["triode_odd_removed"] < split["full"] - 40
+    assert split["triode_linear"] < split["full"] - 40
+
+
+def test_split_makes_a_port_cubic_vanish_with_the_ddofa_linear():
+    coefficients = np.zeros((4, 1))
+    coefficients[3, 0] = 0.02
+    filter_model, _, _ = ideal_filter(port=model.Poly2(coefficients))
+    split = model.thd_split(filter_model)
+    assert split["triode_linear"] == pytest.approx(split["full"], abs=0.1)
+    assert split["ddofa_linear"] < split["full"] - 40
