@@ -227,13 +227,8 @@ def f0_and_q(time, source, response, frequencies, duration):
 
 # f0 and Q of a second-order low-pass from an AC record
 
-def ac_f0_and_q(frequency, response):
-    """f0 in Hz at the -90 degree point of a low-pass AC response, and Q as |H(f0)| over the passband gain.
-
-    The passband gain is read at the first point, which must lie a decade or more below f0. Phase
-    and log magnitude are interpolated linearly in log frequency between the two points around
-    the crossing.
-    """
+def _ac_response(frequency, response):
+    """Checked frequency, response and unwrapped phase in degrees of a low-pass AC record."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response)
     if not np.iscomplexobj(response):
@@ -250,23 +245,81 @@ def ac_f0_and_q(frequency, response):
         raise MeasurementError(
             f"phase {phase[0]:.1f} deg at {frequency[0]:g} Hz: not a low-pass passband "
             "(inverted response, or the record starts too high)")
-    past = np.nonzero(phase <= -90.0)[0]
+    return frequency, response, phase
+
+
+def _first_crossing(curve, level):
+    """Index of the point before `curve` first falls to `level` and the fraction of the step to it, or None."""
+    past = np.nonzero(curve <= level)[0]
     if past.size == 0:
+        return None
+    after = int(past[0])
+    if after == 0:
+        return 0, 0.0
+    before = after - 1
+    return before, (level - curve[before]) / (curve[after] - curve[before])
+
+
+def _at_crossing(values, position):
+    before, fraction = position
+    after = min(before + 1, len(values) - 1)
+    return values[before] + fraction * (values[after] - values[before])
+
+
+def ac_f0_and_q(frequency, response):
+    """f0 in Hz at the -90 degree point of a low-pass AC response, and Q as |H(f0)| over the passband gain.
+
+    The passband gain is read at the first point, which must lie a decade or more below f0. Phase
+    and log magnitude are interpolated linearly in log frequency between the two points around
+    the crossing.
+    """
+    frequency, response, phase = _ac_response(frequency, response)
+    position = _first_crossing(phase, -90.0)
+    if position is None:
         raise MeasurementError(
             f"no -90 degree point up to {frequency[-1]:g} Hz (phase ends at {phase[-1]:.1f} deg)")
 
-    after = int(past[0])
-    before = after - 1
-    fraction = (-90.0 - phase[before]) / (phase[after] - phase[before])
-    log_frequency = np.log(frequency)
-    log_gain = np.log(np.abs(response))
-    f0 = math.exp(log_frequency[before] + fraction * (log_frequency[after] - log_frequency[before]))
-    gain_at_f0 = math.exp(log_gain[before] + fraction * (log_gain[after] - log_gain[before]))
+    f0 = math.exp(_at_crossing(np.log(frequency), position))
+    gain_at_f0 = math.exp(_at_crossing(np.log(np.abs(response)), position))
     if frequency[0] > f0 / 10:
         raise MeasurementError(
             f"record starts at {frequency[0]:g} Hz, the passband gain needs a point a decade below "
             f"f0 = {f0:g} Hz")
     return f0, gain_at_f0 / abs(response[0])
+
+
+def ac_minus_3db(frequency, response):
+    """Frequency in Hz where a low-pass AC response first falls 3.01 dB (a factor of root 2) below its
+    passband gain, read at the first point as in ac_f0_and_q."""
+    frequency, response, _ = _ac_response(frequency, response)
+    log_gain = np.log(np.abs(response) / abs(response[0]))
+    position = _first_crossing(log_gain, -0.5 * math.log(2.0))
+    if position is None:
+        raise MeasurementError(f"no -3 dB point up to {frequency[-1]:g} Hz")
+    corner = math.exp(_at_crossing(np.log(frequency), position))
+    if frequency[0] > corner / 10:
+        raise MeasurementError(
+            f"record starts at {frequency[0]:g} Hz, the passband gain needs a point a decade below "
+            f"the -3 dB point at {corner:g} Hz")
+    return corner
+
+
+def ac_phase_lag_deg(frequency, response, at):
+    """Phase lag in degrees of a low-pass AC response at each frequency of `at`, interpolated linearly
+    in log frequency on the unwrapped phase."""
+    frequency, _, phase = _ac_response(frequency, response)
+    lags = []
+    for point in at:
+        if not frequency[0] <= point <= frequency[-1]:
+            raise MeasurementError(f"{point:g} Hz lies outside the record, {frequency[0]:g} to {frequency[-1]:g} Hz")
+        lags.append(-float(np.interp(math.log(point), np.log(frequency), phase)))
+    return lags
+
+
+def ac_f0_and_q_fit(frequency, response, tones=(50e3, 150e3)):
+    """f0 in Hz and Q from the phase lag of an AC response at two tones, the fit that the two-tone
+    transient benches make."""
+    return f0_q_from_phases(tones, ac_phase_lag_deg(frequency, response, tones))
 
 
 def load_ac_response(path, response, source=None):
@@ -280,6 +333,38 @@ def load_ac_response(path, response, source=None):
             raise MeasurementError(f"{path}: {source} is zero at some frequency")
         value = value / reference
     return frequency, value
+
+
+# tone levels on a common grid
+
+def tone_amplitudes(time, value, frequencies, duration, points_per_window=4096):
+    """Peak amplitude of each tone of `frequencies` in `value` over the last `duration` seconds.
+
+    The window must hold whole periods of every tone, so each tone and each product of them falls on
+    its own bin of a rectangular window.
+    """
+    bins = []
+    for frequency in frequencies:
+        cycles = frequency * duration
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or round(cycles) < 1:
+            raise MeasurementError(f"{duration * 1e6:g} us is not a whole number of periods of {frequency:g} Hz")
+        bins.append(int(round(cycles)))
+    if max(bins) >= points_per_window // 4:
+        raise MeasurementError("too few resampling points for the highest tone")
+    (samples,) = _window(time, [value], duration, points_per_window, MAX_STEP_PER_PERIOD / max(frequencies))
+    spectrum = np.fft.rfft(samples)
+    return [2.0 * abs(spectrum[bin_index]) / points_per_window for bin_index in bins]
+
+
+def tone_level_db(time, value, frequency, duration, reference):
+    """Level in dB of the tone at `frequency` in `value` against a reference peak amplitude, over the
+    last `duration` seconds (whole periods of the tone)."""
+    if not (math.isfinite(reference) and reference > 0.0):
+        raise MeasurementError(f"reference amplitude {reference!r} is not a positive number")
+    (amplitude,) = tone_amplitudes(time, value, [frequency], duration)
+    if amplitude == 0.0:
+        raise MeasurementError(f"no tone at all at {frequency:g} Hz")
+    return 20.0 * math.log10(amplitude / reference)
 
 
 # passband gain and settling

@@ -225,6 +225,92 @@ def test_magnitude_only_record_fails():
         measure.ac_f0_and_q(frequency, np.abs(response))
 
 
+def test_minus_3db_point_moves_with_q():
+    # for a biquad the -3 dB point sits at f0 only for Q = 1/sqrt(2)
+    for f0, q in ((100e3, 0.6), (100e3, 0.85)):
+        shape = 1 - 1 / (2 * q * q)
+        expected = f0 * math.sqrt(shape + math.sqrt(shape * shape + 1))
+        assert measure.ac_minus_3db(*ac_record(f0, q)) == pytest.approx(expected, rel=0.002)
+    assert measure.ac_minus_3db(*ac_record(100e3, 0.6)) < 0.9 * 100e3
+    assert measure.ac_minus_3db(*ac_record(100e3, 0.85)) > 1.1 * 100e3
+
+
+def test_minus_3db_point_ignores_the_passband_gain():
+    frequency, response = ac_record(100e3, 0.707, gain=0.5)
+    assert measure.ac_minus_3db(frequency, response) == pytest.approx(100e3, rel=0.002)
+
+
+def test_minus_3db_point_of_ngspice_rlc_record():
+    frequency, response = measure.load_ac_response(CASES / "measure_ac_rlc.txt", "v(response)", "v(source)")
+    assert measure.ac_minus_3db(frequency, response) == pytest.approx(100e3, rel=0.002)
+
+
+def test_record_ending_above_the_minus_3db_point_fails():
+    frequency, response = ac_record(100e3, 0.85, high=115e3)
+    with pytest.raises(MeasurementError, match="no -3 dB point up to 115000 Hz"):
+        measure.ac_minus_3db(frequency, response)
+
+
+@pytest.mark.parametrize("f0, q", [(100e3, 0.707), (90e3, 0.6), (105e3, 0.85)])
+def test_two_tone_fit_of_an_ac_record_off_its_grid(f0, q):
+    # 50 and 150 kHz fall between the points of a 40-a-decade sweep from 1 kHz
+    found_f0, found_q = measure.ac_f0_and_q_fit(*ac_record(f0, q))
+    assert found_f0 == pytest.approx(f0, rel=0.001)
+    assert found_q == pytest.approx(q, rel=0.002)
+
+
+def test_two_tone_fit_matches_the_transient_fit():
+    frequency, response = ac_record(93e3, 0.75)
+    lags = measure.ac_phase_lag_deg(frequency, response, (50e3, 150e3))
+    exact = [math.degrees(-np.angle(lowpass(f, 93e3, 0.75))) for f in (50e3, 150e3)]
+    assert lags == pytest.approx(exact, abs=0.02)
+    time, source, response_record = two_tone_record(93e3, 0.75)
+    transient = measure.f0_and_q(time, source, response_record, (50e3, 150e3), 20e-6)
+    assert measure.ac_f0_and_q_fit(frequency, response) == pytest.approx(transient, rel=0.005)
+
+
+def test_excess_phase_splits_the_fit_from_the_minus_90_point():
+    # a 200 ns lag beyond the biquad puts the fit below the -90 degree point, as the slow corner reads
+    def lag(f):
+        return math.degrees(-np.angle(lowpass(f, 100e3, 0.707))) + 360 * f * 200e-9
+
+    low, high = 50e3, 150e3
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if lag(middle) < 90 else (low, middle)
+    expected_fit, _ = measure.f0_q_from_phases((50e3, 150e3), [lag(50e3), lag(150e3)])
+
+    frequency, response = ac_record(100e3, 0.707)
+    delayed = response * np.exp(-2j * np.pi * frequency * 200e-9)
+    fit, _ = measure.ac_f0_and_q_fit(frequency, delayed)
+    quadrature, _ = measure.ac_f0_and_q(frequency, delayed)
+    assert quadrature == pytest.approx(low, rel=0.001)
+    assert fit == pytest.approx(expected_fit, rel=0.001)
+    assert fit < quadrature < 95e3
+    assert 100 * (fit - quadrature) / quadrature == pytest.approx(-4.50, abs=0.1)
+
+
+def test_tones_outside_the_ac_record_fail():
+    frequency, response = ac_record(100e3, 0.707, high=120e3)
+    with pytest.raises(MeasurementError, match="150000 Hz lies outside the record"):
+        measure.ac_f0_and_q_fit(frequency, response)
+
+
+def test_swapped_ac_source_and_response_fail_the_fit():
+    frequency, response = ac_record(100e3, 0.707)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.ac_f0_and_q_fit(frequency, 1 / response)
+
+
+def test_garbled_ac_record_fails_every_definition():
+    with pytest.raises(MeasurementError, match="must be complex"):
+        measure.ac_minus_3db(*np.abs(ac_record(100e3, 0.707)))
+    frequency, response = ac_record(100e3, 0.707)
+    response[40] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        measure.ac_f0_and_q_fit(frequency, response)
+
+
 def test_garbled_ac_record_fails():
     with pytest.raises(MeasurementError, match="line 5: 4 columns, the header names 5"):
         measure.load_ac_response(CASES / "measure_ac_garbled.txt", "v(response)", "v(source)")
@@ -237,6 +323,73 @@ def test_command_line_prints_ac_figures(capsys):
     assert float(printed["f0_khz"]) == pytest.approx(100.0, rel=0.002)
     assert float(printed["q"]) == pytest.approx(0.7071, rel=0.002)
     assert measure.main(["ac", str(CASES / "measure_ac_garbled.txt"), "--response", "v(response)"]) == 1
+
+
+# tone levels
+
+def two_tone_product_record(stop=150e-6, mean_step=15e-9):
+    time = uneven_time(stop, mean_step, seed=5)
+    value = 1.0 + 0.25 * np.sin(2 * np.pi * 200e3 * time + 0.2) + 0.25 * np.sin(2 * np.pi * 210e3 * time + 1.3)
+    value += 0.25e-3 * np.sin(2 * np.pi * 190e3 * time + 0.5) + 2.5e-3 * np.sin(2 * np.pi * 220e3 * time + 2.1)
+    return time, value
+
+
+def test_tone_amplitudes_are_peak_amplitudes():
+    time, value = two_tone_product_record()
+    found = measure.tone_amplitudes(time, value, (200e3, 190e3, 220e3, 210e3), 100e-6)
+    assert found == pytest.approx([0.25, 0.25e-3, 2.5e-3, 0.25], rel=3e-3)
+
+
+def test_products_below_and_above_the_tones_read_apart():
+    time, value = two_tone_product_record()
+    assert measure.tone_level_db(time, value, 190e3, 100e-6, 0.25) == pytest.approx(-60.0, abs=0.02)
+    assert measure.tone_level_db(time, value, 220e3, 100e-6, 0.25) == pytest.approx(-40.0, abs=0.02)
+    # against a peak-to-peak reference the same product reads 6 dB lower
+    assert measure.tone_level_db(time, value, 190e3, 100e-6, 0.5) == pytest.approx(-66.02, abs=0.02)
+
+
+def test_tone_levels_of_ngspice_record():
+    vectors = measure.read_wrdata(CASES / "measure_two_tone.txt")
+    time, value = vectors["time"], vectors["v(tones)"]
+    reference, other = measure.tone_amplitudes(time, value, (200e3, 210e3), 100e-6)
+    assert reference == pytest.approx(0.25, rel=1e-3)
+    assert other == pytest.approx(0.25, rel=1e-3)
+    assert measure.tone_level_db(time, value, 190e3, 100e-6, reference) == pytest.approx(-60.0, abs=0.02)
+    assert measure.tone_level_db(time, value, 220e3, 100e-6, reference) == pytest.approx(-40.0, abs=0.02)
+
+
+def test_tone_off_the_grid_fails():
+    time, value = two_tone_product_record()
+    with pytest.raises(MeasurementError, match="whole number of periods of 195000 Hz"):
+        measure.tone_level_db(time, value, 195e3, 100e-6, 0.25)
+    with pytest.raises(MeasurementError, match="whole number of periods of 190000 Hz"):
+        measure.tone_amplitudes(time, value, (200e3, 190e3), 95e-6)
+
+
+def test_truncated_two_tone_product_record_fails():
+    vectors = measure.read_wrdata(CASES / "measure_two_tone.txt")
+    keep = vectors["time"] < 120e-6
+    with pytest.raises(MeasurementError, match="needs the last 100 us"):
+        measure.tone_level_db(vectors["time"][keep], vectors["v(tones)"][keep], 190e3, 100e-6, 0.25)
+
+
+def test_coarse_two_tone_record_fails():
+    time, value = two_tone_product_record(mean_step=30e-9)
+    with pytest.raises(MeasurementError, match="too coarse"):
+        measure.tone_level_db(time, value, 190e3, 100e-6, 0.25)
+
+
+@pytest.mark.parametrize("reference", [0.0, -0.25, float("nan"), float("inf")])
+def test_reference_that_is_not_a_positive_amplitude_fails(reference):
+    time, value = two_tone_product_record()
+    with pytest.raises(MeasurementError, match="not a positive number"):
+        measure.tone_level_db(time, value, 190e3, 100e-6, reference)
+
+
+def test_record_with_no_tone_fails():
+    time = uneven_time(150e-6, 15e-9)
+    with pytest.raises(MeasurementError, match="no tone at all at 190000 Hz"):
+        measure.tone_level_db(time, np.zeros_like(time), 190e3, 100e-6, 0.25)
 
 
 # integrated noise
