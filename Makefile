@@ -8,7 +8,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all typ calib thd noise ac spread offset loop startup comparator model crossings crossings-blocks ramp-1ms gmid tune-step layout pex datasheet datasheet-runs check test signoff cosim clean
+.PHONY: all typ calib thd blocker noise ac spread offset loop startup comparator model crossings crossings-blocks ramp-1ms gmid tune-step layout pex datasheet datasheet-runs check test signoff cosim clean
 
 all: cosim
 
@@ -27,8 +27,11 @@ typ: cosim
 calib: cosim
 	$(call bench_at_corner,calib)
 
-thd: cosim
+thd:
 	$(call bench_at_corner,thd)
+
+blocker:
+	$(call bench_at_corner,blocker)
 
 noise:
 	$(call bench_at_corner,noise)
@@ -52,7 +55,7 @@ comparator:
 	$(call bench_at_corner,comparator)
 
 # model at tt with its own whole-circuit THD run; spectrum, sweep and the datasheet's sweep table
-model: cosim layout
+model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 	$(PYTHON) tools/plot_model.py build/model/spec/model/tt build/model/sweep.csv doc/model_spectrum.png doc/model_sweep.png
 

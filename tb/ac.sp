@@ -1,4 +1,4 @@
-* OVARC AC response at the code that a replica trim search finds: f0 at -90 degrees and Q
+* OVARC AC response at the code that a replica trim search finds: f0 three ways, and Q
 .include $ROOT/cells/biquad.spice
 .include $ROOT/cells/replica.spice
 .include $ROOT/cells/ovarc_analog.spice

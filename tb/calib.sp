@@ -14,7 +14,9 @@ vinn_a inn_a vcm sin(0 -0.05 50k)
 vinn_b inn_b inn_a sin(0 -0.05 150k)
 rinn inn_b vinn 1k
 
-.options reltol=1e-4
+* d_cosim makes ngspice drop trtol to 1 for the whole circuit, so xtrtol puts back the usual 7. On the
+* calib deck it left the pass codes, f0 and Q unchanged at tt, ss_hot and ff_cold.
+.options reltol=1e-4 xtrtol=7
 .control
 set wr_singlescale
 set wr_vecnames

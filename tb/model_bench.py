@@ -80,22 +80,22 @@ def echoed(text, name, deck):
 # whole circuit
 
 def whole_circuit(folder):
-    """THD of the transistors as the thd bench measures it, the code, and vg over the analysis window."""
+    """THD of the transistors as the thd bench measures it, the trimmed code, and vg over the analysis window."""
     vectors_line = "v(voutp) v(voutn)"
     (folder / "thd.dat").unlink(missing_ok=True)
     deck = write_deck(ROOT / "tb/thd.sp", folder, [
         (f"save {vectors_line}", f"save v(xdut.vg) {vectors_line}"),
         (f"wrdata thd.dat {vectors_line}", f"wrdata thd.dat v(xdut.vg) {vectors_line}")])
-    run_ngspice(deck)
+    text = run_ngspice(deck)
+    code = echoed(text, "trim_code", deck.name)
+    half = echoed(text, "trim_half", deck.name)
     vectors = measure.read_wrdata(folder / "thd.dat")
     vectors = {"time" if i == 0 else key: value for i, (key, value) in enumerate(vectors.items())}
-    _, done, _, vddd = post.logic_timing(vectors)
     time = vectors["time"]
     start = time[-1] - THD_PERIODS / model.TONE
-    if start < done + post.SETTLE_AFTER_DONE:
-        raise MeasurementError(f"analysis starts {(start - done) * 1e6:.1f} us after done")
+    if start < post.SETTLE_AFTER_CODE * (1 - 1e-6):
+        raise MeasurementError(f"analysis starts {start * 1e6:.1f} us after the code is applied")
     thd = measure.thd_dbc(time, vectors["v(voutp)"] - vectors["v(voutn)"], model.TONE, THD_PERIODS)
-    code, half = post.final_code(vectors, done + 1e-6, vddd)
     window = time >= start
     vg = float(np.mean(measure.column(vectors, "v(xdut.vg)", "thd.dat")[window]))
     return thd, code, half, vg

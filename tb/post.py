@@ -16,6 +16,7 @@ from ovarc.measure import MeasurementError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SETTLE_AFTER_DONE = 20e-6
+SETTLE_AFTER_CODE = 50e-6
 CODE_BITS = ("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 
 
@@ -123,19 +124,31 @@ def calib():
           "replica_window_end_mv_pass2": f"{end2:.3f}", "replica_strobe_mv_pass2": f"{strobe2:.3f}"})
 
 
+def trim_result(folder):
+    """Code and half that the deck's replica trim search found and applied, from its log."""
+    log = (folder / "run.log").read_text()
+    found = []
+    for name in ("trim_code", "trim_half"):
+        values = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise MeasurementError(f"run.log has {len(values)} lines '{name} = number', one expected")
+        found.append(float(values[0]))
+    code, half = found
+    if not (code in range(32) and half in (0, 1)):
+        raise MeasurementError(f"trim search result code {code:g}, half {half:g} is out of range")
+    return int(code), int(half)
+
+
 def thd():
     vectors = load_record("thd.dat")
-    _, done, cycles, vddd = logic_timing(vectors)
+    code, half = trim_result(run_dir())
     periods = 2
     start = vectors["time"][-1] - periods / 10e3
-    if start < done + SETTLE_AFTER_DONE:
-        raise MeasurementError(f"analysis starts {(start - done) * 1e6:.1f} us after done, it needs "
-                               f"{SETTLE_AFTER_DONE * 1e6:.0f} us of settling")
+    if start < SETTLE_AFTER_CODE * (1 - 1e-6):
+        raise MeasurementError(f"analysis starts {start * 1e6:.1f} us after the code is applied, it needs "
+                               f"{SETTLE_AFTER_CODE * 1e6:.0f} us of settling")
     value = measure.thd_dbc(vectors["time"], vectors["v(voutp)"] - vectors["v(voutn)"], 10e3, periods)
-    code, half = final_code(vectors, done + 1e-6, vddd)
-    print(f"thd_dbc = {value:.3f}")
-    print(f"code = {code}")
-    print(f"half = {half}")
+    show({"thd_dbc": f"{value:.3f}", "code": code, "half": half})
 
 
 def typ():
@@ -220,7 +233,38 @@ def ac():
     show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}"})
 
 
+def ac_definitions():
+    frequency, response = measure.load_ac_response(run_dir() / "ac.dat", "output", "input")
+    quadrature, q = measure.ac_f0_and_q(frequency, response)
+    fit, fit_q = measure.ac_f0_and_q_fit(frequency, response, (50e3, 150e3))
+    corner = measure.ac_minus_3db(frequency, response)
+    code, half = trim_result(run_dir())
+    show({"f0_khz": f"{quadrature / 1e3:.4f}", "q": f"{q:.5f}", "f0_fit_khz": f"{fit / 1e3:.4f}",
+          "q_fit": f"{fit_q:.5f}", "f0_3db_khz": f"{corner / 1e3:.4f}",
+          "f0_split_pct": f"{100 * (fit - quadrature) / quadrature:.3f}", "code": code, "half": half})
+
+
+def blocker():
+    vectors = load_record("blocker.dat")
+    code, half = trim_result(run_dir())
+    duration = 100e-6
+    if vectors["time"][-1] - duration < SETTLE_AFTER_CODE * (1 - 1e-6):
+        raise MeasurementError(f"record ends at {vectors['time'][-1] * 1e6:.1f} us, the window needs "
+                               f"{SETTLE_AFTER_CODE * 1e6:.0f} us of settling before it")
+    source = vectors["v(vinp)"] - vectors["v(vinn)"]
+    response = vectors["v(voutp)"] - vectors["v(voutn)"]
+    tones = measure.tone_amplitudes(vectors["time"], source, (200e3, 210e3), duration)
+    if abs(20 * math.log10(tones[1] / tones[0])) > 1.0:
+        raise MeasurementError(f"input tones of {tones[0]:.4f} and {tones[1]:.4f} V differ by more than 1 dB")
+    product = measure.tone_level_db(vectors["time"], response, 190e3, duration, tones[0])
+    show({"product_dbc": f"{product:.3f}", "code": code, "half": half,
+          "tone_input_mv": f"{tones[0] * 1e3:.3f}"})
+
+
 BENCHES = {"calib": calib, "thd": thd, "typ": typ, "startup": startup, "noise": noise, "ac": ac, "spread": ac}
+
+# the whole-filter benches without the SAR
+BENCHES.update({"ac": ac_definitions, "blocker": blocker})
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
