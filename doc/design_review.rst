@@ -220,3 +220,106 @@ capacitors from the outputs back to the gain stage. Its findings, with what was 
        final run.
      - ``signoff/pending``.
 
+
+Third cut
+---------
+
+The second cut, measured as a user drives an anti-aliasing filter, was reviewed again with the specification and
+the plan's third-cut section. R22 to R27 and R35 are what the third cut must mend; R28, R29 and R31 concern the
+tracking mode, which comes after it, and R25 the drift that tracking answers. Where the last column says "not
+built", no run covers the case yet and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Two tones of 0.5 Vpp differential each at 200 and 210 kHz after calibration open DDOFA1's loop at every
+       peak. The class-A output delivers 1.8 uA, which is the peak current of a 1 Vpp input above f0 into R1.
+     - serious
+     - A class-AB output stage with one signal path, compensation inside the gain stage, peak current of at
+       least 3.6 uA.
+     - ``blocker`` at every corner (row ``blocker_product``, at most -60 dBc) and ``ddofa_peak`` (row
+       ``ddofa_peak_current``). Unmet: -32.86 dBc at tt with the class-A output (``signoff sim`` of 955d2cf, schematic with the extracted core); the class-AB stage is not merged.
+   * - R23
+     - At the calibrated code the f0 definitions disagree at ss_hot (two-tone fit 95.30, -90 degrees 98.95, -3 dB
+       101.5 kHz), and ff_cold reads Q 0.658. The 6 % corrections of C1/C2 and Crep fit no single corner.
+     - serious
+     - Loop speed that tracks the resistors; the definitions within 2 %; the corrections removed.
+     - ``ac`` prints all three definitions at every corner (row ``f0_definitions``). Unmet at ss_hot; -1.815 % at tt (fit 98.12, -90 degrees 99.93, -3 dB 96.92 kHz, ``signoff sim`` of 955d2cf). Tracking bias not built; the corrections are still in.
+   * - R24
+     - ``calib`` reads 95.28 kHz at ss_hot, 0.3 % inside the specification, and one f0 mismatch sample of
+       ``make crossings`` reads 94.77 kHz.
+     - serious
+     - Calibrated f0 within 97.5 to 102.5 kHz at every corner as a project row.
+     - ``calib`` (row ``f0_calibrated_target``) and ``make crossings``. Unmet at ss_hot (95.28 kHz, CI sign-off run of a3fa4dc).
+   * - R25
+     - f0 drifts about 0.4 %/degree C after calibration (code found at tt: 131.2 kHz at -40 and 83.1 kHz at
+       85 degrees C).
+     - serious
+     - A tracking mode after ``done``.
+     - Not built (the tracking issue).
+   * - R26
+     - Untrimmed output offset 3 sigma 35.4 mV over 10 samples.
+     - moderate
+     - DDOFA offset sigma at most 4 mV (candidate: load resistors W 1.4 um, loads W 48 L 4), output offset
+       3 sigma at most 20 mV.
+     - ``ddofa_offset`` (30 samples at tt and ss_hot) and ``offset`` (row ``output_offset_untrimmed_target``).
+       Unmet: 4.25 and 4.31 mV, 3 sigma 35.4 mV (CI sign-off run of a3fa4dc).
+   * - R27
+     - CI took 2980 s on 8 cores; the whole-circuit runs with the SAR in d_cosim take 10 to 17 minutes each.
+     - moderate
+     - The logic stays in ``calib`` and ``typ``; ``thd``, ``ac``, ``blocker`` and the model's run hold the code
+       found by a replica trim search (``tb/trim_search.ngs``); ``.options xtrtol=7`` in the runs with d_cosim.
+     - The CI log's run time (README).
+   * - R28
+     - Tracking at the filter's own code settles three quarters of a step high.
+     - serious
+     - The replica gets its own vg and runs the two-pass search in the background.
+     - Not built (the tracking issue).
+   * - R29
+     - "Both phases agree" turns replica offset into a dead band.
+     - serious
+     - As R28.
+     - Not built (the tracking issue).
+   * - R30
+     - Two separately controlled class-AB outputs give about 1.3 % sigma of Io-/Io+ and 20 nA into the C node for
+       each millivolt between ocm and their balance point.
+     - serious
+     - One signal path: the class-AB stage drives the R node and Io- copies its push and pull currents through
+       degenerated mirrors.
+     - ``ddofa_offset`` rows ``ddofa_ratio_sigma`` and ``ddofa_output_cm_current``. Not built: the class-AB stage is not merged.
+   * - R31
+     - Raising ``track`` after ``done`` reads a replica that is still starting.
+     - moderate
+     - The 24-cycle wait reruns whenever ``track`` rises.
+     - Not built (the tracking issue).
+   * - R32
+     - Constant-gm tails outgrow the folding sinks when hot (9.5 uA a tail at 85 degrees C against a 17 uA node).
+     - moderate
+     - Sinks, loads and CMFB tails from the same reference, or sinks above twice the largest tail.
+     - Not built: the tails are not yet biased to track the resistors.
+   * - R33
+     - The Q window allows -3 dB points that a 2 % row would reject.
+     - moderate
+     - The 2 % row compares the two-tone fit with -90 degrees only; -3 dB is printed.
+     - ``ac`` (``f0_split_pct`` is the row, ``f0_3db_khz`` is printed).
+   * - R34
+     - The CI plan did not reach 30 minutes (303 CPU minutes).
+     - moderate
+     - Both remedies of R27, and the time per bench in the README.
+     - The CI log's run time (README).
+   * - R35
+     - One 1 Vpp tone inside the band distorts: -38.7 dBc at 50 kHz at tt, -28.0 at ff_cold. The pairs'
+       midpoints sit on vcm, so each device's square-law current moves each half's common mode, and the triode's
+       cross term makes odd products of it.
+     - serious
+     - Floating midpoints with a common-mode path for each half (Rm of about 10.4 R to vcm, a switch holding
+       the midpoints until after ``ready``).
+     - ``thd50`` (row ``thd_50k``, at most -50 dBc), the output common mode with the tone running, the model's
+       split, the datasheet's THD against frequency.

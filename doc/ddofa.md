@@ -111,3 +111,76 @@ corner run with the same margins put the crossings at 1.8 to 8.9 MHz.
 1.8 µA into either output (the sink current), against the target of twice the largest output current of a 1 Vpp
 input up to f0 (3.6 µA). Not met; the complementary stage that doubled it made the loop too fast for a grounded
 compensation capacitor, and a Miller capacitor cannot sit on these outputs (`doc/notes.md`).
+
+# DDOFA, third cut: budget
+
+The second cut fails a user who drives the filter as an anti-aliasing filter is driven (the third-cut table
+under DDOFA in the plan). This section sets the budget that the third cut is sized against, before sizing. The
+design values are hand estimates from the gm/ID tables (`doc/gmid.md`, tt, 27 °C) and from the second cut's
+runs named in the text; each measured figure goes beside its line once its run exists.
+
+## What the filter asks of one DDOFA
+
+We work with one half of the filter at 1 Vpp differential, so 0.25 V peak on each side around vcm = 1.0 V. R1 is
+141 kΩ and R2 281 kΩ a side at the calibrated code (tt), and C1 = C2 is about 8 pF.
+
+**Peak current.** Above f0 the low-pass node carries almost nothing, so DDOFA1's R node follows the input and
+the current into R1 is 0.25 V / 141 kΩ = 1.77 µA. At f0 the band-pass node adds to it in quadrature, which stays
+under the same figure. The class-A output delivered exactly this, so the loop opened at every peak. We ask for
+twice it, 3.6 µA out of and into each output. The push current is needed at the top of the R node's swing and
+the pull current at the bottom, and the R node swings up to about ±0.35 V at f0. So the pull device and the
+NMOS mirror into ion must sink 3.6 µA with their drains at 0.65 V, and the push devices source it at 1.35 V.
+
+**Loop speed.** The f0 definitions (two-tone fit against −90°) split by −3.7 % at ss_hot with 4.3° of excess
+phase at 150 kHz, and by −1.8 % at tt. Taken as linear in the excess phase, 2 % allows about 2.3° at 150 kHz,
+which is a unity-gain frequency of each integrator loop of at least 150 kHz / 0.04 rad = 3.7 MHz at ss_hot. The
+phase margin must stay at 55° or more at ff_cold, where the loop is fastest. The second cut ran from 1.8 to
+8.9 MHz, a spread of 5 to 1, so tracking bias has to bring that spread to about 2.5 to 1 (3.7 to 9 MHz) for
+both ends to hold.
+
+**Loop gain at 50 and 100 kHz.** With the crossing at 3.7 MHz the loop gain is about 74 (37 dB) at 50 kHz and
+37 (31 dB) at 100 kHz. The 50 kHz THD row asks for −50 dBc, and we give the DDOFAs 10 dB less than that,
+−60 dBc, so the resistors keep the rest. At 0.25 V that is 0.25 mV of harmonic content at DDOFA1's port. The
+class-AB stage at 1.77 µA out of a 1 µA standing current is far from linear (we take 5 % harmonic current,
+about 90 nA), and the loop must turn that into under 0.25 mV of port error.
+
+**Blocker.** Each tone is 0.125 V peak a side at 200 and 210 kHz. The product at 190 kHz is generated at
+DDOFA1's port and reaches the output through the filter's own attenuation there, about 0.28. A product of
+−60 dBc of one input tone at the output is 0.125 mV a side, so the port may carry at most 0.45 mV a side at
+190 kHz. The loop gain at 200 kHz is about 18 (25 dB) at 3.7 MHz, so the stage's own third-order current must
+stay small at the two tones' combined peak of 1.77 µA. That is the main reason for the standing current.
+
+**Noise into the C node.** The second cut put 0.60 pA/√Hz at 10 kHz into its C node against the R2 pair's own
+0.24 pA/√Hz, and the filter's output noise came to 126 µV at tt and 132 µV at ff_cold against 150 µV. The
+third cut must not put more into the C node than the second did. A degenerated device carries current noise
+of about 4kT/Rs once gm·Rs is above 2, whatever its current, so its degeneration resistor sets its noise. Every
+device whose current reaches the C node counts: the push and pull copies, both mirrors, and the push and pull
+devices on iop as well, because the loop turns their noise on the R node into an equal correction that the
+copies put into ion.
+
+## Budget by device
+
+| Item | Target | Design value (hand) | Set by |
+|---|---|---|---|
+| Peak current, each output, each direction | ≥ 3.6 µA | 3.6 µA with the drains at 0.65 and 1.35 V | push xpu, pull xpl, copies xcu and xcl, mirrors xdn/xmn and xdp/xmp |
+| Standing current of each output device | within the noise budget | 1 µA, a third of the peak | translinear loop xbpl, xbfn, xbpu, xbfp |
+| Pull headroom at 0.65 V, 3.6 µA | degeneration drop plus Vdsat ≤ 0.55 V | 0.36 V on 100 kΩ plus 0.18 V at gm/ID 11 | xpl and xmn: W/L so that 3.6 µA is about 0.45 µA/µm at L 2 |
+| Push headroom at 1.35 V, 3.0 V ss_cold | drop plus Vsd ≤ 1.55 V | 0.36 V plus about 0.3 V | xpu, xrpu |
+| Noise into the C node at 10 kHz | ≤ 0.60 pA/√Hz | six degenerated sources at 100 to 130 kΩ, 0.3 pA/√Hz each, 0.73 pA/√Hz together, so degeneration of 150 kΩ where the headroom allows | xrpu, xrpl, xrcu, xrcl, xrdn, xrmn, xrdp, xrmp |
+| Io−/Io+ | σ ≤ 0.3 % | mirrors with 0.4 to 0.5 V of degeneration on res_high_po W 1 µm, 0.1 % matching | xdn/xmn, xdp/xmp, xcu against xpu, xcl against xpl |
+| Io+ + Io− | within ±20 nA | the copies see the drain voltages of the devices they copy (cascodes xdnc, xclc, xdpc, xmpc) | as the line above |
+| Loop unity-gain frequency | ≥ 3.7 MHz at ss_hot | input gm tracking 1/R | tails, from a reference that tracks the triode resistors |
+| Loop phase margin | ≥ 55° at ff_cold | 1.5 pF to vss through 50 kΩ on oa and ob, as now | xcca, xccb, xrza, xrzb |
+| Folding sinks against the tails | sinks above twice the largest tail at 85 °C | 17 µA against 8 µA now; a tracking tail of 9.5 µA at 85 °C needs 19 µA or sinks from the same reference | xna, xnb |
+| Supply current | the four DDOFAs and the replica's two within 1.4 mA for the whole filter | 77 µA a DDOFA now, about 85 µA with the class-AB stage and its bias | all |
+
+## Common-mode path of the resistor pairs
+
+The third cut floats each pair's midpoint, so the pair is one channel between the halves' nodes and its
+square-law current no longer leaves through vcm. Each half's common mode then needs a path of its own. We use
+Rm of about 10.4 R from each midpoint to vcm in res_high_po (`cells/rpair_cm.spice`), with an NMOS switch that
+holds the midpoints on vcm until about 20 µs after `ready`. Rm sees only the pair's common-mode current, so it
+sets the common mode's own integrators about ten times slower than the differential ones. The figures that
+matter are the output common mode with a 1 Vpp 50 kHz tone running (no drift), its settling after the switch
+opens and after an overload, and that the common-mode path stays stable with each DDOFA loop at ff_cold and
+ss_hot. Their runs are on branch i11-rpair and named in `doc/notes.md` once they exist.

@@ -177,6 +177,18 @@ an AC run at the trimmed code read 101.53 kHz at ss_hot, where the two-tone fit 
 to the same AC record the two-tone formula gave 94.37 kHz. The response was not a clean second order there, so the
 `ac` bench prints the -90 degree figure beside `calib`'s.
 
+**The settling check refused a run that had settled.** The held-code THD post script compared the analysis start
+with the settling time after the code is applied, and the two came out equal in the record to a few parts in
+1e9, so a run that settled for exactly the required time was refused. The check now allows one part in a
+million, in `tb/post.py` and `tb/model_bench.py`.
+
+**The trim search lands on neighbouring half steps in two decks.** At tt the replica trim search read code 14
+with half in the `ac` deck and 15 without half in the `thd` deck (`signoff sim` of 955d2cf), which is one half
+step apart. The search runs the same replica transient in both, but the decks' input sources differ, so their
+operating points differ by microvolts and the replica's end swing at the last trial sits within that of zero.
+Each bench prints the code it used beside its figure, and the half step (about 1.8 % of f0) is the
+quantisation that calibration itself has.
+
 **Parallel mismatch samples.** `signoff sim` runs the samples of a row in parallel unless `-j` limits it.
 
 ## Drawn core
