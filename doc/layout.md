@@ -13,11 +13,13 @@ The picture is generated from the GDS by `layout/plot.py` (`make doc/core_layout
 
 ## rpair_r1
 
-The four R2 units run as horizontal strips, all with their channel in the same direction and vcm on the left,
-in the order xa1, xb1, xb2, xa2 from the bottom, so both halves share one centroid. A dummy strip with gate,
-source and drain on vcm sits above and below. The strips sit in one isolated p-well, tied to vcm by its own tap
-ring, inside the deep n-well, whose n-well ring and tap go to vdda. A substrate ring on vss surrounds it. vg, p
-and n leave on met2 to the top and bottom edges.
+The four R2 units run as horizontal strips, all with their channel in the same direction and the floating
+midpoint (`mid`) on the left, in the order xa1, xb1, xb2, xa2 from the bottom, so both halves share one centroid.
+A met1 bar joins the four left columns, and `mid` leaves on met2 to the bottom edge. A dummy strip with gate,
+source and drain on vcm sits above and below, each tied straight to the p-well ring. The strips sit in one
+isolated p-well, tied to vcm by its own tap ring, inside the deep n-well, whose n-well ring and tap go to vdda. A
+substrate ring on vss surrounds it. vg and p leave on met2 to the top edge, n to the bottom edge. The midpoint's
+common-mode path (`rpair_cm_r1`) is not drawn yet and stays a schematic in every bench.
 
 The schematic no longer carries the well capacitors or the wire loads. Magic extracts them from the drawn wells at 0.12 fF/um2,
 which gives less than the old estimates:
