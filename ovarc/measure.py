@@ -160,6 +160,20 @@ def thd_dbc(time, value, frequency, periods, harmonics=9, points_per_period=512)
     return 10.0 * math.log10(distortion / fundamental ** 2)
 
 
+# common mode under a tone
+
+def mean_and_drift(time, value, frequency, periods, points_per_period=512):
+    """Mean of `value` over the last `periods` whole periods of a tone, and the mean over the last
+    period less the mean over the first, which shows a slow drift under the tone."""
+    if periods < 2 or int(periods) != periods:
+        raise MeasurementError(f"periods must be a whole number of at least 2, not {periods}")
+    periods = int(periods)
+    points = periods * points_per_period
+    (samples,) = _window(time, [value], periods / frequency, points, MAX_STEP_PER_PERIOD / frequency)
+    by_period = samples.reshape(periods, points_per_period).mean(axis=1)
+    return float(np.mean(samples)), float(by_period[-1] - by_period[0])
+
+
 # f0 and Q of a second-order low-pass from two tones
 
 def tone_phase_deg(time, source, response, frequencies, duration, points_per_window=4096):

@@ -118,7 +118,10 @@ def calib():
     window = up_to(vectors, stop)
     f0, q = measure.f0_and_q(window["time"], window["v(vinp)"] - window["v(vinn)"],
                              window["v(voutp)"] - window["v(voutn)"], (50e3, 150e3), duration)
+    common = (window["v(voutp)"] + window["v(voutn)"]) / 2 - window["v(vcm)"]
+    shift, drift = measure.mean_and_drift(window["time"], common, 150e3, 3)
     show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "cycles": cycles, "code": code, "half": half,
+          "out_cm_shift_mv": f"{shift * 1e3:.3f}", "out_cm_drift_mv": f"{drift * 1e3:.3f}",
           "code_pass1": code1, "code_pass2": code2,
           "replica_window_end_mv_pass1": f"{end1:.3f}", "replica_strobe_mv_pass1": f"{strobe1:.3f}",
           "replica_window_end_mv_pass2": f"{end2:.3f}", "replica_strobe_mv_pass2": f"{strobe2:.3f}"})
@@ -149,6 +152,21 @@ def thd():
                                f"{SETTLE_AFTER_CODE * 1e6:.0f} us of settling")
     value = measure.thd_dbc(vectors["time"], vectors["v(voutp)"] - vectors["v(voutn)"], 10e3, periods)
     show({"thd_dbc": f"{value:.3f}", "code": code, "half": half})
+
+
+def thd50():
+    vectors = load_record("thd50.dat")
+    frequency, periods = 50e3, 5
+    time = vectors["time"]
+    value = measure.thd_dbc(time, vectors["v(voutp)"] - vectors["v(voutn)"], frequency, periods)
+    common = (vectors["v(voutp)"] + vectors["v(voutn)"]) / 2 - vectors["v(vcm)"]
+    shift, drift = measure.mean_and_drift(time, common, frequency, periods)
+    bandpass = (vectors["v(xdut.xfilt.bpp)"] + vectors["v(xdut.xfilt.bpn)"]) / 2 - vectors["v(vcm)"]
+    bandpass_shift, _ = measure.mean_and_drift(time, bandpass, frequency, periods)
+    code, half = trim_result(run_dir())
+    show({"thd_dbc": f"{value:.3f}", "code": code, "half": half,
+          "out_cm_shift_mv": f"{shift * 1e3:.3f}", "out_cm_drift_mv": f"{drift * 1e3:.3f}",
+          "bp_cm_shift_mv": f"{bandpass_shift * 1e3:.3f}"})
 
 
 def typ():
@@ -261,7 +279,7 @@ def blocker():
           "tone_input_mv": f"{tones[0] * 1e3:.3f}"})
 
 
-BENCHES = {"calib": calib, "thd": thd, "typ": typ, "startup": startup, "noise": noise, "ac": ac, "spread": ac}
+BENCHES = {"calib": calib, "thd": thd, "thd50": thd50, "typ": typ, "startup": startup, "noise": noise, "ac": ac, "spread": ac}
 
 # the whole-filter benches without the SAR
 BENCHES.update({"ac": ac_definitions, "blocker": blocker})

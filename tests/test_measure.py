@@ -528,3 +528,33 @@ def test_settle_time_refuses_a_record_still_moving():
     ramp = time / 60e-6
     with pytest.raises(measure.MeasurementError, match="still moving"):
         measure.settle_time(time, ramp, 0.0, 0.01)
+
+
+# common mode under a tone
+
+def test_mean_and_drift_of_a_ramp_under_a_tone():
+    time = uneven_time(200e-6, 50e-9)
+    frequency = 50e3
+    # 2 mV a period of ramp on 12 mV, under a 0.1 V tone at twice the frequency
+    value = 0.012 + 0.002 * frequency * time + 0.1 * np.sin(2 * np.pi * 2 * frequency * time)
+    mean, drift = measure.mean_and_drift(time, value, frequency, 5)
+    assert drift == pytest.approx(4 * 0.002, abs=2e-5)
+    assert mean == pytest.approx(0.012 + 0.002 * frequency * 150e-6, abs=2e-5)
+
+
+def test_falling_common_mode_drifts_negative():
+    time = uneven_time(200e-6, 50e-9)
+    value = -0.001 * 50e3 * time
+    assert measure.mean_and_drift(time, value, 50e3, 3)[1] == pytest.approx(-0.002, abs=2e-5)
+
+
+def test_mean_and_drift_of_a_short_record_fails():
+    time = uneven_time(60e-6, 50e-9)
+    with pytest.raises(MeasurementError, match="the analysis needs"):
+        measure.mean_and_drift(time, np.zeros_like(time), 50e3, 5)
+
+
+def test_mean_and_drift_needs_two_periods():
+    time = uneven_time(60e-6, 50e-9)
+    with pytest.raises(MeasurementError, match="at least 2"):
+        measure.mean_and_drift(time, np.zeros_like(time), 50e3, 1)
