@@ -12,8 +12,8 @@ xd2n vcm bpn vcm r2n r2n outn ibn4 vdda vss ddofa
 * resistor pairs across the halves, each midpoint floating with its own common-mode path
 xr1 r1p r1n m1 vg vcm vdda vss rpair_r1
 xr2 r2p r2n m2 vg vcm vdda vss rpair_r2
-xm1 m1 vcm hold vss rpair_cm_r1
-xm2 m2 vcm hold vss rpair_cm_r2
+xm1 r1p r1n m1 vcm hold vss rpair_cm_r1
+xm2 r2p r2n m2 vcm hold vss rpair_cm_r2
 
 * C1 on bp, C2 on lp (the 0.5 pF output load makes up C2)
 xc1p bpp vss capc1

@@ -39,7 +39,7 @@ xpn2 pn preb crn vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.
 xdp vcm rinp vcm rrp rrp crp ibn5 vdda vss ddofa
 xdn vcm rinn vcm rrn rrn crn ibn6 vdda vss ddofa
 xrr rrp rrn mr vg vcm vdda vss rpair_r2
-xmr mr vcm hold vss rpair_cm_r2
+xmr rrp rrn mr vcm hold vss rpair_cm_r2
 xcp crp vss caprep
 xcn crn vss caprep
 

@@ -1,61 +1,97 @@
-* Common-mode path of the triode pairs' floating midpoints, and its start-up hold
+* Common-mode paths of the triode pairs, and their start-up hold
 
-.subckt rpair_cm_r1 mid vcm hold vss
-* Rm of 10.4 R1 in 147 kOhm units, W 0.35 for the least area per ohm
-xrm1 mid m1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm2 m1 m2 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm3 m2 m3 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm4 m3 m4 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm5 m4 m5 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm6 m5 m6 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm7 m6 m7 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm8 m7 m8 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm9 m8 m9 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm10 m9 vcm vss sky130_fd_pr__res_high_po w=0.35 l=150
+.subckt rpair_cm_r1 p n mid vcm hold vss
+* Rc of about 21 R1 from each pin of the pair to vcm, in 294 kOhm units
+* The pair's midpoint floats, so the pair carries no common-mode current and its square-law term stays in the
+* channel. Rc sets the halves' common mode and shunts R1 by a linear 5 %, which the trim search takes up.
+xrp1 p p1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp2 p1 p2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp3 p2 p3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp4 p3 p4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp5 p4 p5 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp6 p5 p6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp7 p6 p7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp8 p7 p8 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp9 p8 p9 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp10 p9 vcm vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn1 n n1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn10 n9 vcm vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * start-up hold, in the pair's p-well with its body on vcm so it has no body effect at 1 V
-xsw mid hold vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 kOhm on, far below R1/2
+xsw mid hold vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 kOhm on, far below R1
 
 * wire-load estimates
-cwm mid vss 3f
+cwp p vss 2f
+cwn n vss 2f
+cwm mid vss 1f
 cwh hold vss 2f
 .ends rpair_cm_r1
 
-.subckt rpair_cm_r2 mid vcm hold vss
-* Rm of 10.4 R2, twice R1's, so the common-mode loop keeps the differential Q
-xrm1 mid m1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm2 m1 m2 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm3 m2 m3 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm4 m3 m4 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm5 m4 m5 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm6 m5 m6 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm7 m6 m7 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm8 m7 m8 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm9 m8 m9 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm10 m9 m10 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm11 m10 m11 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm12 m11 m12 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm13 m12 m13 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm14 m13 m14 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm15 m14 m15 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm16 m15 m16 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm17 m16 m17 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm18 m17 m18 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm19 m18 m19 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrm20 m19 vcm vss sky130_fd_pr__res_high_po w=0.35 l=150
+.subckt rpair_cm_r2 p n mid vcm hold vss
+* Rc of about 21 R2, twice R1's, so both pairs are shunted in the same ratio and Q holds
+xrp1 p p1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp2 p1 p2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp3 p2 p3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp4 p3 p4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp5 p4 p5 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp6 p5 p6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp7 p6 p7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp8 p7 p8 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp9 p8 p9 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp10 p9 p10 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp11 p10 p11 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp12 p11 p12 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp13 p12 p13 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp14 p13 p14 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp15 p14 p15 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp16 p15 p16 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp17 p16 p17 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp18 p17 p18 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp19 p18 p19 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrp20 p19 vcm vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn1 n n1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn10 n9 n10 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn11 n10 n11 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn12 n11 n12 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn13 n12 n13 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn14 n13 n14 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn15 n14 n15 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn16 n15 n16 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn17 n16 n17 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn18 n17 n18 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn19 n18 n19 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrn20 n19 vcm vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * start-up hold
-xsw mid hold vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 kOhm on, far below R2/2
+xsw mid hold vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 kOhm on, far below R2
 
 * wire-load estimates
-cwm mid vss 3f
+cwp p vss 2f
+cwn n vss 2f
+cwm mid vss 1f
 cwh hold vss 2f
 .ends rpair_cm_r2
 
 .subckt rpair_hold ready ibdet hold vdda vss
 * hold stays high until about 20 us after ready, when every DDOFA has settled
 * Released at ready itself, the filter's common mode would start from wherever the DDOFAs left it and settle
-* with the Rm pole near 4.6 kHz, about 47 us a time constant.
+* with the Rc pole near 4.8 kHz, about 47 us a time constant.
 
 * delay: 1.4 pF from vdda, discharged by a copy of the detector's bias current once ready is high
 * The capacitor hangs from vdda, not vss, so dl follows a fast supply ramp even when ready rises early in it.

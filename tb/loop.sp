@@ -34,8 +34,8 @@ xd2n vcm bpn vcm r2n r2n outn ibn4 vdda 0 ddofa
 * biquad passives, the 0.5 pF output loads and wire loads
 xr1 r1p r1n m1 vg vcm vdda 0 rpair_r1
 xr2 r2p r2n m2 vg vcm vdda 0 rpair_r2
-xm1 m1 vcm 0 0 rpair_cm_r1
-xm2 m2 vcm 0 0 rpair_cm_r2
+xm1 r1p r1n m1 vcm 0 0 rpair_cm_r1
+xm2 r2p r2n m2 vcm 0 0 rpair_cm_r2
 xc1p bpp 0 capc1
 xc1n bpn 0 capc1
 xc2p outp 0 capc2
@@ -53,7 +53,7 @@ vzr rrp4 rrp dc 0 ac 0
 izr 0 rrp4 dc 0 ac 0
 xdrn vcm rinn vcm rrn rrn crn ibn6 vdda 0 ddofa
 xrr rrp rrn mr vg vcm vdda 0 rpair_r2
-xmr mr vcm 0 0 rpair_cm_r2
+xmr rrp rrn mr vcm 0 0 rpair_cm_r2
 xcrp crp 0 caprep
 xcrn crn 0 caprep
 

@@ -7,19 +7,19 @@ OVARC model_passives: triode pairs R1 and R2 driven out of phase about vcm, and 
 vx xp vcm 0
 bxn xn vcm v = -v(xp, vcm)
 
-* pairs as the biquad uses them, midpoints floating on their common-mode path with the hold off
+* pairs as the biquad uses them, midpoints floating, with their common-mode resistors and the hold off
 rr1p xp r1ps 1k
 vm1p r1ps r1p 0
 rr1n xn r1ns 1k
 vm1n r1ns r1n 0
 xr1 r1p r1n m1 vg vcm vdda 0 rpair_r1
-xm1 m1 vcm 0 0 rpair_cm_r1
+xm1 r1p r1n m1 vcm 0 0 rpair_cm_r1
 rr2p xp r2ps 1k
 vm2p r2ps r2p 0
 rr2n xn r2ns 1k
 vm2n r2ns r2n 0
 xr2 r2p r2n m2 vg vcm vdda 0 rpair_r2
-xm2 m2 vcm 0 0 rpair_cm_r2
+xm2 r2p r2n m2 vcm 0 0 rpair_cm_r2
 
 * Copies with the midpoints on vcm read the balance. A floating midpoint carries the same current through
 * both sides, so it would hide a mismatch between them.

@@ -60,19 +60,19 @@ From `signoff run signoff/core.toml` (extracted layout unless marked):
 | Check | rpair_r1 | ddofa |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
-| LVS | 4 devices, 6 ports match | 71 devices, 9 ports match |
-| Area | 530 um2 | 26,586 um2 |
-| Extracted wiring capacitance | 114.5 fF | 1556 fF |
+| LVS | 4 devices, 7 ports match | 78 devices, 9 ports match |
+| Area | 551 um2 | 27,926 um2 |
+| Extracted wiring capacitance | 121.5 fF | 1696 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair
 trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for
 the specification's 55 deg.
 
-| Corner | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
-|---|---|---|---|---|
-| tt | 101.4 deg | 103.1 deg | 1.56 MHz | -0.43 mV |
-| ss_cold | 107.4 deg | 108.5 deg | 1.53 MHz | -0.69 mV |
-| ff_cold | 100.5 deg | 102.5 deg | 2.16 MHz | -0.51 mV |
+| Corner | Phase margin, extracted | Crossing, extracted | DC port tracking error, extracted |
+|---|---|---|---|
+| tt | 119.4 deg | 1.98 MHz | -0.47 mV |
+| ss_cold | 130.1 deg | 2.24 MHz | -0.65 mV |
+| ff_cold | 118.1 deg | 2.77 MHz | -0.56 mV |
 
 The margin is above 90 deg because the loop sees R1 in series with C1, whose zero adds phase near the crossing.
 Note that the loop is sensitive to the wiring on a and b (41 and 42 fF extracted) and on sa and sb (61 and
