@@ -28,7 +28,7 @@ source $ROOT/tb/trim_search.ngs
 
 * 50 us of settling, then one 100 us period of the 10 kHz grid that the tones and the product share
 save v(vinp) v(vinn) v(voutp) v(voutn)
-tran 20n 150u 0 40n
+tran 20n 150u 0 20n
 wrdata blocker.dat v(vinp) v(vinn) v(voutp) v(voutn)
 .endc
 .end
