@@ -6,14 +6,14 @@
 xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda vss bias
 
 * filter
-xfilt vinp vinn voutp voutn vg vcm holda ibn1 ibn2 ibn3 ibn4 vdda vss biquad
+xfilt vinp vinn voutp voutn vg vcm ibn1 ibn2 ibn3 ibn4 vdda vss biquad
 
 * gate voltage
 xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b hup hupb istr vg vcm vdda vss tune
 
 * replica and its reference taps
 xdiv vrefp vrefn tinp tinn tprep tpren vss refdiv
-xrep tinp tinn tprep tpren intega integb prea preb chopa chopb vg crp crn vcm holda ibn5 ibn6 vdda vss replica
+xrep tinp tinn tprep tpren intega integb prea preb chopa chopb vg crp crn vcm ibn5 ibn6 vdda vss replica
 
 * comparator
 xcmp crp crn strobea cmpp cmpn vdda vss strongarm
@@ -34,9 +34,6 @@ xlsc chop chopa chopb vddd vdda vss ls_up
 xdet vcm ibdet readya vdda vss supply_detect
 xlsd1 cmpp cmp vdda vddd vss ls_down
 xlsd2 readya ready vdda vddd vss ls_down
-
-* triode pairs' midpoints held on vcm until the DDOFAs have settled
-xhold readya ibdet holda vdda vss rpair_hold
 
 * wire-load estimates on the long runs
 cwvg vg vss 30f

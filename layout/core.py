@@ -259,8 +259,7 @@ def isolated_well(sheet, inner, rails):
 # rpair_r1
 
 def rpair_r1(devices):
-    """Four triode units in ABBA rows between two dummies, all channels in the same direction. The units' left
-    columns are the floating midpoint; the dummies and the p-well stay on vcm."""
+    """Four triode units in ABBA rows between two dummies, all channels in the same direction, vcm on the left."""
     sheet = Sheet("rpair_r1")
     units = {name: values for name, (_, model, values) in devices.items() if "nfet" in model}
     sizes = {(values["w"], values["l"]) for values in units.values()}
@@ -282,11 +281,9 @@ def rpair_r1(devices):
             sheet.box("li", right_column + 0.06, y + width / 2, right_column + 0.23, head[3])
             sheet.box("li", 0.06, head[1], right_column + 0.23, head[3])
 
-    # midpoint on the left column of the four units
-    bottom, top = rows["xa1"].columns[0].area, rows["xa2"].columns[0].area
-    mid_bar = sheet.box("met1", bottom[0], bottom[1], top[2], top[3])
-    mid_via = sheet.via((bottom[0], bottom[1], bottom[2], bottom[1] + 0.32), "met1", "met2")
-    dummies = [rows["dummy0"].columns[0].area, rows[f"dummy{len(order) - 1}"].columns[0].area]
+    # vcm on the left column of every row
+    bottom, top = rows["dummy0"].columns[0].area, rows[f"dummy{len(order) - 1}"].columns[0].area
+    vcm_bar = sheet.box("met1", bottom[0], bottom[1], top[2], top[3])
 
     # drains out to the right: p on met2 to the top edge, n on met2 to the bottom edge
     p_x, n_x = right_column + 1.0, right_column + 1.8
@@ -305,13 +302,10 @@ def rpair_r1(devices):
         sheet.box("met1", gate_x - 0.4, y - 0.16, gate_x + 0.4, y + 0.16)
         sheet.via((gate_x - 0.16, y - 0.16, gate_x + 0.16, y + 0.16), "met1", "met2")
 
-    array = around([unit.extent for unit in rows.values()] + [mid_bar, (0, 0, n_x + 0.16, 0)])
+    array = around([unit.extent for unit in rows.values()] + [vcm_bar, (0, 0, n_x + 0.16, 0)])
     inner = grown(array, 0.6)
     ptap = grown(inner, 0.34)
-
-    # dummies to vcm on the p-well ring, the lower one down and the upper one up
-    sheet.box("met1", dummies[0][0], ptap[1], dummies[0][2], dummies[0][3])
-    sheet.box("met1", dummies[1][0], dummies[1][1], dummies[1][2], ptap[3])
+    sheet.box("met1", vcm_bar[0], ptap[1], vcm_bar[2], ptap[3])
     edge = isolated_well(sheet, inner, ("vcm", "vdda", "vss"))
     sheet.box("hvi", *grown(edge, 0.5))
 
@@ -323,9 +317,6 @@ def rpair_r1(devices):
     sheet.label("met2", "vg", gate_x, edge[3] - 0.2)
     sheet.label("met2", "p", p_x, edge[3] - 0.2)
     sheet.label("met2", "n", n_x, edge[1] + 0.2)
-    mid_x = centre(mid_via)[0]
-    sheet.box("met2", mid_x - 0.15, edge[1], mid_x + 0.15, mid_via[3])
-    sheet.label("met2", "mid", mid_x, edge[1] + 0.2)
     return sheet.cell
 
 

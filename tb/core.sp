@@ -23,7 +23,7 @@ rrn rns r1n 1k
 xdut lp inp bp3 r1p4 r1p bp ibn vdda 0 ddofa
 vz1a r1p4 r1p dc 0 ac 0
 vz1b bp3 bp dc 0 ac 0
-xr1 r1p r1n vcm vg vcm vdda 0 rpair_r1
+xr1 r1p r1n vg vcm vdda 0 rpair_r1
 * C1 as the four MIM units of capc1
 xc1a bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1b bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
@@ -31,7 +31,7 @@ xc1c bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1d bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 
 * R1 trim device on its own gate source, read at DC
-xrt tp tn vcm vgt vcm vdda 0 rpair_r1
+xrt tp tn vgt vcm vdda 0 rpair_r1
 vvgt vgt 0 2.3
 vtp tp vcm 0.01
 vtn tn vcm -0.01

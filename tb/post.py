@@ -17,7 +17,6 @@ from ovarc.measure import MeasurementError  # noqa: E402
 BOLTZMANN = 1.380649e-23
 SETTLE_AFTER_DONE = 20e-6
 SETTLE_AFTER_CODE = 50e-6
-CM_TOLERANCE = 1e-3
 CODE_BITS = ("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 
 
@@ -280,39 +279,10 @@ def blocker():
           "tone_input_mv": f"{tones[0] * 1e3:.3f}"})
 
 
-def cm_recovery():
-    vectors = load_record("cm_recovery.dat")
-    time = vectors["time"]
-    vdda = float(vectors["v(vdda)"][-1])
-    release = crossings(time, vectors["v(xdut.holda)"], vdda / 2, rising=False)
-    if release.size == 0:
-        raise MeasurementError("the hold is never released in the record")
-    source = np.abs(vectors["v(vinp)"] - vectors["v(vinn)"])
-    running = time[source > 0.01]
-    if running.size == 0 or running[0] < release[0]:
-        raise MeasurementError("no burst after the hold is released")
-    burst_start, burst_stop = running[0], running[-1]
-    figures = {"release_us": f"{release[0] * 1e6:.2f}"}
-    for name, plus, minus in (("out", "v(voutp)", "v(voutn)"), ("bp", "v(xdut.xfilt.bpp)", "v(xdut.xfilt.bpn)")):
-        common = (vectors[plus] + vectors[minus]) / 2 - vectors["v(vcm)"]
-        before = time < burst_start
-        after = time >= burst_stop
-        held = float(np.interp(release[0], time, common))
-        settled = float(np.mean(common[before & (time >= burst_start - 10e-6)]))
-        figures[f"{name}_cm_step_mv"] = f"{(settled - held) * 1e3:.3f}"
-        figures[f"{name}_cm_release_settle_us"] = \
-            f"{measure.settle_time(time[before], common[before], release[0], CM_TOLERANCE) * 1e6:.2f}"
-        burst = (time >= burst_start) & (time <= burst_stop)
-        figures[f"{name}_cm_burst_peak_mv"] = f"{np.max(np.abs(common[burst] - settled)) * 1e3:.3f}"
-        figures[f"{name}_cm_burst_settle_us"] = \
-            f"{measure.settle_time(time[after], common[after], burst_stop, CM_TOLERANCE) * 1e6:.2f}"
-    show(figures)
-
-
 BENCHES = {"calib": calib, "thd": thd, "thd50": thd50, "typ": typ, "startup": startup, "noise": noise, "ac": ac, "spread": ac}
 
 # the whole-filter benches without the SAR
-BENCHES.update({"ac": ac_definitions, "blocker": blocker, "cm_recovery": cm_recovery})
+BENCHES.update({"ac": ac_definitions, "blocker": blocker})
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -24,10 +24,10 @@ optran 0 0 0 50n 60u 0
 
 source $ROOT/tb/trim_search.ngs
 
-* The pairs' common mode settles with a pole near f0/21 (about 47 us), so the tone runs 300 us before the
-* last five periods that the post script reads.
-save v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn) v(xdut.xfilt.m1) v(xdut.xfilt.m2)
+* The tone runs 300 us before the last 100 us that the post script reads, so that the halves' common mode has
+* settled.
+save v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
 tran 100n 400u 0 100n
-wrdata thd50.dat v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn) v(xdut.xfilt.m1) v(xdut.xfilt.m2)
+wrdata thd50.dat v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
 .endc
 .end

@@ -13,13 +13,11 @@ The picture is generated from the GDS by `layout/plot.py` (`make doc/core_layout
 
 ## rpair_r1
 
-The four R2 units run as horizontal strips, all with their channel in the same direction and the floating
-midpoint (`mid`) on the left, in the order xa1, xb1, xb2, xa2 from the bottom, so both halves share one centroid.
-A met1 bar joins the four left columns, and `mid` leaves on met2 to the bottom edge. A dummy strip with gate,
-source and drain on vcm sits above and below, each tied straight to the p-well ring. The strips sit in one
-isolated p-well, tied to vcm by its own tap ring, inside the deep n-well, whose n-well ring and tap go to vdda. A
-substrate ring on vss surrounds it. vg and p leave on met2 to the top edge, n to the bottom edge. The midpoint's
-common-mode path (`rpair_cm_r1`) is not drawn yet and stays a schematic in every bench.
+The four R2 units run as horizontal strips, all with their channel in the same direction and vcm on the left,
+in the order xa1, xb1, xb2, xa2 from the bottom, so both halves share one centroid. A dummy strip with gate,
+source and drain on vcm sits above and below. The strips sit in one isolated p-well, tied to vcm by its own tap
+ring, inside the deep n-well, whose n-well ring and tap go to vdda. A substrate ring on vss surrounds it. vg, p
+and n leave on met2 to the top and bottom edges.
 
 The schematic no longer carries the well capacitors or the wire loads. Magic extracts them from the drawn wells at 0.12 fF/um2,
 which gives less than the old estimates:
@@ -60,19 +58,19 @@ From `signoff run signoff/core.toml` (extracted layout unless marked):
 | Check | rpair_r1 | ddofa |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
-| LVS | 4 devices, 7 ports match | 78 devices, 9 ports match |
-| Area | 551 um2 | 27,926 um2 |
-| Extracted wiring capacitance | 121.5 fF | 1696 fF |
+| LVS | 4 devices, 6 ports match | 71 devices, 9 ports match |
+| Area | 530 um2 | 26,586 um2 |
+| Extracted wiring capacitance | 114.5 fF | 1556 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair
 trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for
 the specification's 55 deg.
 
-| Corner | Phase margin, extracted | Crossing, extracted | DC port tracking error, extracted |
-|---|---|---|---|
-| tt | 119.4 deg | 1.98 MHz | -0.47 mV |
-| ss_cold | 130.1 deg | 2.24 MHz | -0.65 mV |
-| ff_cold | 118.1 deg | 2.77 MHz | -0.56 mV |
+| Corner | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
+|---|---|---|---|---|
+| tt | 101.4 deg | 103.1 deg | 1.56 MHz | -0.43 mV |
+| ss_cold | 107.4 deg | 108.5 deg | 1.53 MHz | -0.69 mV |
+| ff_cold | 100.5 deg | 102.5 deg | 2.16 MHz | -0.51 mV |
 
 The margin is above 90 deg because the loop sees R1 in series with C1, whose zero adds phase near the crossing.
 Note that the loop is sensitive to the wiring on a and b (41 and 42 fF extracted) and on sa and sb (61 and

@@ -1,9 +1,8 @@
 # Model of errors and noise
 
-The model (`ovarc/model.py`) solves each half of the biquad on its own, about vcm. The halves meet only in the
-resistor pairs, and each side of a pair is fitted as the current into its pin with the other pin driven in
-antiphase, midpoint floating, which is how a balanced signal drives it. The common mode is not modelled. Each half
-is four nodes (r1, bp, r2, lp) tied by the two DDOFA relations and the two C node balances:
+The model (`ovarc/model.py`) solves each half of the biquad on its own, about vcm, since the halves meet only in
+the resistor pairs whose midpoints sit on vcm. Each half is four nodes (r1, bp, r2, lp) tied by the two DDOFA
+relations and the two C node balances:
 
 | Relation | Equation |
 |---|---|
