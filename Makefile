@@ -105,8 +105,11 @@ doc/core_layout.png: layout/plot.py layout
 # noise, calibration and untrimmed offset at tt
 DATASHEET_DIR := build/datasheet
 DATASHEET_CORES ?= 8
-DATASHEET_RUNS := $(foreach bench,thd calib noise ac spread offset,$(DATASHEET_DIR)/$(bench)/spec/values.csv)
+DATASHEET_RUNS := $(foreach bench,thd thd50 calib noise ac spread offset,$(DATASHEET_DIR)/$(bench)/spec/values.csv)
 MODEL_SWEEP := build/model/sweep.csv
+
+# 1 Vpp differential tones across the band and to f0, at tt and ff_cold
+THD_TONES := 10k,20k,30k,50k,70k,100k
 
 # -20, -10, -6 and 0 dB re 1 Vpp differential, as the amplitude of each side
 THD_AMPLITUDES := 0.025,0.0790569,0.125297,0.25
@@ -137,6 +140,10 @@ $(DATASHEET_DIR)/ac/spec/values.csv:
 $(DATASHEET_DIR)/thd/spec/values.csv:
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0 -j $(THD_CORES) --at amplitude=$(THD_AMPLITUDES) \
 	  --out $(DATASHEET_DIR)/thd
+
+$(DATASHEET_DIR)/thd50/spec/values.csv:
+	$(SIGNOFF) sim $(CONFIG) thd50 --corner tt,ff_cold --samples 0 -j $(THD_CORES) --at tone=$(THD_TONES) \
+	  --out $(DATASHEET_DIR)/thd50
 
 $(DATASHEET_DIR)/calib/spec/values.csv:
 	$(SIGNOFF) sim $(CONFIG) calib --corner tt --samples 0 -j 1 --out $(DATASHEET_DIR)/calib

@@ -322,4 +322,75 @@ built", no run covers the case yet and the row stands in ``signoff/pending``.
      - Floating midpoints with a common-mode path for each half (Rm of about 10.4 R to vcm, a switch holding
        the midpoints until after ``ready``).
      - ``thd50`` (row ``thd_50k``, at most -50 dBc), the output common mode with the tone running, the model's
-       split, the datasheet's THD against frequency.
+       split, the datasheet's THD against frequency. Branch i11-rpair read -51.95 dBc at tt, -52.81 at ss_hot and
+       -43.00 at ff_cold, but moved calibrated f0 at ff_cold to 93.5 kHz, so main keeps the midpoints on vcm and
+       the row stands in ``signoff/pending`` (``doc/attempts/thd_50k_1.md`` and on).
+
+The third-cut budget of the DDOFA and the resistors' common-mode path (``doc/ddofa.md``) was then checked against
+the rows by a reviewer who had no part in it, by hand and with scratch decks of the schematic. Its findings, with
+what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the pairs floating, each half's only DC path is Rc (about 21 R), so Io+ + Io- at the row's 20 nA puts
+       118 mV on the band-pass common mode (5.6 mV with the midpoints on vcm).
+     - serious
+     - The budget holds Io+ + Io- to a few nA (1.7 nA is 10 mV) and gives the halves' DC common mode its own line.
+       An active common-mode loop on the C nodes is the alternative, not built.
+     - ``calib`` prints the output common-mode shift: -7.2 to +6.9 mV over the corners without mismatch, with the
+       floating pairs (``signoff sim`` of merge 593214a, since backed out). Mismatch samples not run.
+   * - T2
+     - The hold opens about 20 us after ``ready``, and the halves' common mode then settles with a pole pair near
+       4.8 kHz (47 us envelope), so a common-mode step of more than about 10 mV would break the start-up row.
+     - serious
+     - Keep the common-mode step small (T1).
+     - Branch i11-rpair: ``startup`` at tt, 11.27 us; ``tb/cm_recovery.sp``, steps of 4.8 and -4.9 mV at ff_cold
+       and ss_hot. Other corners and mismatch samples not run. Not in main.
+   * - T3
+     - The class-AB netlist's integrator crossings at ss_hot are 0.71 and 2.16 MHz, under the budget's 3.7 MHz;
+       the tails are fixed copies of iref, and the compensation grew to 5 pF.
+     - serious
+     - Tails biased to track the resistors and a faster loop within the ff_cold margin (74 degrees leaves room).
+     - Not built: the class-AB stage is on branch i11-ddofa, unmerged.
+   * - T4
+     - The budget described a resistor from each midpoint to vcm, while the netlist has Rc from each pin.
+     - moderate
+     - The section was rewritten for Rc at the pins, with its shunt.
+     - ``doc/ddofa.md``.
+   * - T5
+     - The noise line counted six degenerated devices where eight reach the C node, and used 4kT/Rs where gm Rs is
+       only 0.6 to 1.3; its own sum (0.74 pA/rtHz) is over the target of 0.60.
+     - moderate
+     - The line was corrected and marks the target as missed by the estimate.
+     - Not run on the class-AB netlist (``noise`` at ff_cold decides).
+   * - T6
+     - The Io-/Io+ line assumed 0.4 to 0.5 V of degeneration; at the 1 uA standing point it is 65 to 130 mV.
+     - moderate
+     - The line was corrected.
+     - ``ddofa_offset``, 30 samples, branch i11-ddofa: 0.282 % at tt and 0.256 % at ss_hot (schematic), met
+       narrowly.
+   * - T7
+     - The pull headroom line disagreed with the netlist and took a ±0.35 V swing of the R node, which peaks at
+       0.25 V (the high-pass output); the ion copies peak with ion near vcm.
+     - minor
+     - The line was restated for xpl at 0.75 V less the common-mode shift.
+     - ``ddofa_peak``, branch i11-ddofa: 3.41 uA at ss_hot, missed (4.28 to 6.49 uA at the other corners).
+   * - T8
+     - The 50 kHz THD line used the loop gain at the fundamental, where the harmonics meet 37 and 25.
+     - minor
+     - The line was restated with the currents at 50 kHz (0.43 and 0.61 uA, class A) and the loop gain at the
+       harmonics.
+     - ``thd50``.
+   * - T9
+     - The tails' 0.25 V of room at 3.0 V ss_cold has no common-mode margin when a pin reaches 1.37 V.
+     - minor
+     - As T1.
+     - Not simulated.

@@ -17,6 +17,7 @@ from ovarc.measure import MeasurementError  # noqa: E402
 BOLTZMANN = 1.380649e-23
 SETTLE_AFTER_DONE = 20e-6
 SETTLE_AFTER_CODE = 50e-6
+THD50_WINDOW = 100e-6
 CODE_BITS = ("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 
 
@@ -127,6 +128,14 @@ def calib():
           "replica_window_end_mv_pass2": f"{end2:.3f}", "replica_strobe_mv_pass2": f"{strobe2:.3f}"})
 
 
+def logged_value(folder, name):
+    """A number that the deck echoed into run.log as 'name = number', exactly once."""
+    values = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", (folder / "run.log").read_text(), re.MULTILINE)
+    if len(values) != 1:
+        raise MeasurementError(f"run.log has {len(values)} lines '{name} = number', one expected")
+    return float(values[0])
+
+
 def trim_result(folder):
     """Code and half that the deck's replica trim search found and applied, from its log."""
     log = (folder / "run.log").read_text()
@@ -156,15 +165,24 @@ def thd():
 
 def thd50():
     vectors = load_record("thd50.dat")
-    frequency, periods = 50e3, 5
+    frequency = logged_value(run_dir(), "tone_hz")
+    window = max(THD50_WINDOW, 2 / frequency)
+    periods = frequency * window
+    if abs(periods - round(periods)) > 1e-6:
+        raise MeasurementError(f"a {frequency / 1e3:g} kHz tone has no whole number of periods in "
+                               f"{window * 1e6:g} us")
+    periods = round(periods)
     time = vectors["time"]
+    if time[-1] - window < SETTLE_AFTER_CODE * (1 - 1e-6):
+        raise MeasurementError(f"analysis starts {(time[-1] - window) * 1e6:.1f} us after the code is applied, "
+                               f"it needs {SETTLE_AFTER_CODE * 1e6:.0f} us of settling")
     value = measure.thd_dbc(time, vectors["v(voutp)"] - vectors["v(voutn)"], frequency, periods)
     common = (vectors["v(voutp)"] + vectors["v(voutn)"]) / 2 - vectors["v(vcm)"]
     shift, drift = measure.mean_and_drift(time, common, frequency, periods)
     bandpass = (vectors["v(xdut.xfilt.bpp)"] + vectors["v(xdut.xfilt.bpn)"]) / 2 - vectors["v(vcm)"]
     bandpass_shift, _ = measure.mean_and_drift(time, bandpass, frequency, periods)
     code, half = trim_result(run_dir())
-    show({"thd_dbc": f"{value:.3f}", "code": code, "half": half,
+    show({"thd_dbc": f"{value:.3f}", "tone_khz": f"{frequency / 1e3:g}", "code": code, "half": half,
           "out_cm_shift_mv": f"{shift * 1e3:.3f}", "out_cm_drift_mv": f"{drift * 1e3:.3f}",
           "bp_cm_shift_mv": f"{bandpass_shift * 1e3:.3f}"})
 

@@ -7,11 +7,13 @@
 .param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0
 .param supply_start=1 supply_ramp=1u
 
-* 50 kHz through the driver's 1 kOhm, amplitude per side (0.25 V is 1 Vpp differential)
-.param amplitude=0.25
-vinp0 inp_src vcm dc 0 sin(0 {amplitude} 50k)
+* 50 kHz through the driver's 1 kOhm, amplitude per side (0.25 V is 1 Vpp differential); the datasheet
+* sweeps the tone over multiples of 10 kHz, so the analysed window always holds whole periods
+.param amplitude=0.25 tone=50k
+.csparam tone_hz={tone}
+vinp0 inp_src vcm dc 0 sin(0 {amplitude} {tone})
 rinp inp_src vinp 1k
-vinn0 inn_src vcm dc 0 sin(0 {-amplitude} 50k)
+vinn0 inn_src vcm dc 0 sin(0 {-amplitude} {tone})
 rinn inn_src vinn 1k
 
 .options reltol=1e-4
@@ -23,11 +25,15 @@ set wr_vecnames
 optran 0 0 0 50n 60u 0
 
 source $ROOT/tb/trim_search.ngs
+echo "tone_hz = $&tone_hz"
 
-* The tone runs 300 us before the last 100 us that the post script reads, so that the halves' common mode has
-* settled.
+* 50 us of settling at the found code, then the window that the post script reads: 100 us, or two periods
+* below 20 kHz, at 200 steps a period or finer
+let window = max(100e-6, 2 / tone_hz)
+let tstop = 50e-6 + window
+let tstep = min(100e-9, 1 / (200 * tone_hz))
 save v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
-tran 100n 400u 0 100n
+tran $&tstep $&tstop 0 $&tstep
 wrdata thd50.dat v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
 .endc
 .end

@@ -27,6 +27,7 @@ from ovarc.measure import MeasurementError  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FULL_SCALE = 0.25
 THD_LIMIT = -40.0
+THD_50K_TARGET = -50.0
 SOFTWARE = {"Software": "tools/plot_datasheet.py (make datasheet), generated"}
 
 
@@ -145,6 +146,42 @@ def plot_thd(runs, model_sweep, picture):
     return points
 
 
+# THD against tone frequency
+
+def plot_thd_frequency(runs, picture):
+    """THD of one 1 Vpp differential tone against its frequency, from the thd50 runs at tt and ff_cold."""
+    bench = runs / "thd50" / "spec" / "thd50"
+    if not bench.is_dir():
+        raise MeasurementError(f"{bench}: no such folder")
+    curves, kinds = {}, set()
+    for folder in sorted(bench.iterdir()):
+        match = re.fullmatch(r"(tt|ff_cold)_tone_([0-9.eEk+-]+)", folder.name)
+        if not match:
+            raise MeasurementError(f"{folder}: not a run at tt or ff_cold with a tone frequency")
+        kinds.add(plot_calib.netlist(folder))
+        tone = printed(folder / "post.log", "tone_khz")
+        curves.setdefault(match.group(1), []).append((tone, printed(folder / "post.log", "thd_dbc")))
+    for corner in ("tt", "ff_cold"):
+        if len(curves.get(corner, [])) < 2:
+            raise MeasurementError(f"{bench}: {len(curves.get(corner, []))} runs at {corner}, the curve needs two or more")
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for corner, points in sorted(curves.items()):
+        points.sort()
+        tone, thd = np.array(points).T
+        axes.plot(tone, thd, "o-", linewidth=1, label=corner)
+    axes.axhline(THD_50K_TARGET, color="grey", linewidth=0.6, linestyle="--", label="project target at 50 kHz, -50 dBc")
+    axes.axhline(THD_LIMIT, color="grey", linewidth=0.6, linestyle=":", label="specification at 10 kHz, -40 dBc")
+    axes.set_xlabel("tone frequency (kHz)")
+    axes.set_ylabel("THD at the output (dBc)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=7)
+    figure.suptitle(f"thd50 bench, 1 Vpp differential, code from the trim search\n{' or '.join(sorted(kinds))}",
+                    fontsize=9)
+    save(figure, picture)
+    return {corner: sorted(points) for corner, points in curves.items()}
+
+
 # output noise density
 
 def plot_noise(runs, picture):
@@ -201,6 +238,7 @@ def main(argv=None):
     try:
         response = plot_response(arguments.runs, pictures / "datasheet_response.png")
         thd = plot_thd(arguments.runs, arguments.model, pictures / "datasheet_thd.png")
+        thd_frequency = plot_thd_frequency(arguments.runs, pictures / "datasheet_thd_frequency.png")
         noise = plot_noise(arguments.runs, pictures / "datasheet_noise.png")
         plot_calib.main(run_folder(arguments.runs, "calib", "tt") / "calib.dat", pictures / "calib_tt.png")
         spread = uncalibrated_f0(arguments.runs)
@@ -214,6 +252,10 @@ def main(argv=None):
     print("input (dB re 1 Vpp)  THD (dBc)")
     for level, value in thd:
         print(f"{level:19.1f}  {value:9.1f}")
+    print("tone (kHz)  " + "  ".join(f"{corner:>8}" for corner in sorted(thd_frequency)) + "  THD (dBc)")
+    for index, (tone, _) in enumerate(thd_frequency["tt"]):
+        values = [dict(points).get(tone) for _, points in sorted(thd_frequency.items())]
+        print(f"{tone:10.0f}  " + "  ".join(f"{value:8.1f}" if value is not None else "       -" for value in values))
     print(f"output noise at tt: {noise:.1f} uV rms")
     print(f"untrimmed output offset at tt: {offset_mean:.2f} mV mean, {offset_3sigma:.2f} mV three sigma")
 

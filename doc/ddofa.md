@@ -125,11 +125,12 @@ We work with one half of the filter at 1 Vpp differential, so 0.25 V peak on eac
 141 kΩ and R2 281 kΩ a side at the calibrated code (tt), and C1 = C2 is about 8 pF.
 
 **Peak current.** Above f0 the low-pass node carries almost nothing, so DDOFA1's R node follows the input and
-the current into R1 is 0.25 V / 141 kΩ = 1.77 µA. At f0 the band-pass node adds to it in quadrature, which stays
-under the same figure. The class-A output delivered exactly this, so the loop opened at every peak. We ask for
-twice it, 3.6 µA out of and into each output. The push current is needed at the top of the R node's swing and
-the pull current at the bottom, and the R node swings up to about ±0.35 V at f0. So the pull device and the
-NMOS mirror into ion must sink 3.6 µA with their drains at 0.65 V, and the push devices source it at 1.35 V.
+the current into R1 is 0.25 V / 141 kΩ = 1.77 µA. The R node is the high-pass output, whose gain stays at or under
+1 at Q 0.707, so no lower frequency asks for more. The class-A output delivered exactly this, so the loop opened
+at every peak. We ask for twice it, 3.6 µA out of and into each output. The push current is needed at the top of
+the R node's swing and the pull current at the bottom, so xpl must sink 3.6 µA with its drain at 0.75 V less the
+halves' common-mode shift, and the push devices source it at 1.25 V. The C node is 90° from the R node, so the
+copies into ion peak with ion near vcm.
 
 **Loop speed.** The f0 definitions (two-tone fit against −90°) split by −3.7 % at ss_hot with 4.3° of excess
 phase at 150 kHz, and by −1.8 % at tt. Taken as linear in the excess phase, 2 % allows about 2.3° at 150 kHz,
@@ -138,11 +139,142 @@ phase margin must stay at 55° or more at ff_cold, where the loop is fastest. Th
 8.9 MHz, a spread of 5 to 1, so tracking bias has to bring that spread to about 2.5 to 1 (3.7 to 9 MHz) for
 both ends to hold.
 
-**Loop gain at 50 and 100 kHz.** With the crossing at 3.7 MHz the loop gain is about 74 (37 dB) at 50 kHz and
-37 (31 dB) at 100 kHz. The 50 kHz THD row asks for −50 dBc, and we give the DDOFAs 10 dB less than that,
-−60 dBc, so the resistors keep the rest. At 0.25 V that is 0.25 mV of harmonic content at DDOFA1's port. The
-class-AB stage at 1.77 µA out of a 1 µA standing current is far from linear (we take 5 % harmonic current,
-about 90 nA), and the loop must turn that into under 0.25 mV of port error.
+**Loop gain at 50 and 100 kHz.** With the crossing at 3.7 MHz the loop gain is about 74 (37 dB) at 50 kHz, 37
+(31 dB) at 100 kHz and 25 at 150 kHz. The 50 kHz THD row asks for −50 dBc, and we give the DDOFAs 10 dB less than
+that, −60 dBc, so the resistors keep the rest. At 0.25 V that is 0.25 mV of harmonic content at DDOFA1's port,
+and the harmonics meet the loop gain at their own frequencies (37 at h2, 25 at h3). At 50 kHz R1 carries 0.43 µA
+and R2 0.61 µA at their peaks, both under a 1 µA standing current, so the stage stays in class A there and its
+distortion is small; the port error is set mostly by the loop gain at 150 kHz.
+
+**Blocker.** Each tone is 0.125 V peak a side at 200 and 210 kHz. The product at 190 kHz is generated at
+DDOFA1's port and reaches the output through the filter's own attenuation there, about 0.28. A product of
+−60 dBc of one input tone at the output is 0.125 mV a side, so the port may carry at most 0.45 mV a side at
+190 kHz. The loop gain at 200 kHz is about 18 (25 dB) at 3.7 MHz, so the stage's own third-order current must
+stay small at the two tones' combined peak of 1.77 µA. That is the main reason for the standing current.
+
+**Noise into the C node.** The second cut put 0.60 pA/√Hz at 10 kHz into its C node against the R2 pair's own
+0.24 pA/√Hz, and the filter's output noise came to 126 µV at tt and 132 µV at ff_cold against 150 µV. The
+third cut must not put more into the C node than the second did. Eight degenerated devices reach the C node: the
+push and pull devices on iop (the loop turns their noise on the R node into an equal correction that the copies
+put into ion), their copies, and both mirrors' two devices. At 1 µA standing current gm·Rs is only 0.6 to 1.3,
+so each gives √(4kT(γgm + gm²Rs))/(1 + gmRs), about 0.26 pA/√Hz, and together about 0.74 pA/√Hz, 49 % more
+power than the second cut's. So either the degeneration rises where the pull headroom allows it, or the standing
+current falls; the `noise` row at ff_cold decides.
+
+**Common mode of the halves at DC.** With the pairs floating, each half's only DC path to vcm is Rc (about
+21 R, 5.9 MΩ on the R2 pins). Io+ + Io− then sets the band-pass common mode as Icm·5.9 MΩ, 118 mV at the
+row's 20 nA, which eats the pins' linear range and the tails' 0.25 V of room at 3.0 V ss_cold. We hold
+|Io+ + Io−| to a few nA: 1.7 nA is 10 mV.
+
+## Budget by device
+
+Figures come from three runs, named in each line: the sign-off run (`signoff run signoff/ovarc.toml`, DDOFA on the
+extracted core, mismatch rows), `signoff sim signoff/ovarc.toml ... --samples 0` at the four corners on the extracted
+core, and one-DDOFA scratch decks on the schematic (operating points and .noise), which are not part of the project.
+
+### Offset, 4 mV σ
+
+Clean-clone CI sign-off run of a3fa4dc, 30 samples: 4.25 mV at tt and 4.31 mV at ss_hot, so the target is missed
+by 8 %. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
+
+The kit draws the mismatch of a g5v0d10v5 device as a threshold shift alone, 12 mV·µm/√(WL) for the PMOS and
+8.2 mV·µm/√(WL) for the NMOS, and that of a res_high_po body as 2.06 %·µm/√(WL). We split the offset by rerunning
+the same 30 seeds in scratch decks with the mismatch of every device outside one group turned off (each other
+instance gets `mult=1e12`, which enters only the mismatch term). At tt:
+
+| Group | σ, schematic | σ, extracted |
+|---|---|---|
+| input devices xm1 to xm4 | 3.06 mV | 3.87 mV |
+| load resistors xrla, xrlb (W 0.35 µm) | 1.55 mV | 1.28 mV |
+| cascoded loads xla, xlb | 0.76 mV | 0.77 mV |
+| sink resistors xrna, xrnb | 0.73 mV | 0.59 mV |
+| folding sinks xna, xnb | 0.61 mV | 0.57 mV |
+| keep-alive sinks xka, xkb | 0.29 mV | 0.34 mV |
+| every other device | under 0.03 mV | under 0.03 mV |
+| all | 3.09 mV | 4.25 mV |
+
+The input devices carry about three quarters of the variance (2 × 12 mV/√60 = 3.1 mV by hand). The extracted core
+draws each device as two fingers, so the same seeds land on other draws. The folding sinks refer only 0.6 mV to the
+input, because their 0.4 V of degeneration sets their current. Doubling the input devices met the target but
+moved calibrated f0 to 107.7 kHz at ss_cold. Widening the load resistors to W 1.4 µm and the loads to W 48 L 4
+read 3.57 and 3.58 mV with every f0, Q and THD row met in `signoff sim` (see `signoff/pending`); it is not in this
+circuit yet.
+
+### Output current ratio Io−/Io+, 0.3 % σ
+
+Met in the sign-off run at tt and ss_hot (30 samples). The systematic part is 0.12 to 0.28 % over the corners
+(`ddofa_offset`, extracted core); it is common to replica and filter.
+
+### Output common-mode current, ±20 nA
+
+−2.5 to +2.2 nA over the corners with no mismatch (`ddofa_offset`, extracted core). The tail copies a diode fed by
+exact copies of both sinks, and the diode's drain sits on a copy of the P pair, so it sees the tail's Vds.
+
+### Noise into the C node, below 4kT/R2
+
+Target 0.24 pA/√Hz at 27 °C. One-DDOFA .noise deck at tt, schematic: 0.60 pA/√Hz at 10 kHz and 0.44 pA/√Hz at
+100 kHz, so the target is missed by about 2×. The sinks xsa and xsb and their copies xnp1 and xnp2 carry about a
+sixth of the power each, the P tail and its diode most of the rest, the input devices 3 % each. The tail's and the
+copies' noise is common to both outputs, and the loop turns the part that lands on iop into an equal current on
+ion, so all of it reaches the C node. The filter's output noise row is still met (98.6 to 129.4 µV over the corners,
+`noise`, extracted core).
+
+### Supply current
+
+77 µA a DDOFA at tt with its 10 µA ibn (one-DDOFA operating point, schematic): input tails 16 µA, loads 20 µA,
+bias legs 20 µA, CMFB about 11 µA, output stage 7.5 µA and followers 2.7 µA.
+
+### Headroom at 3.0 V, ss_cold
+
+With all four pins at 0.7 V and at 1.3 V every device in the signal path keeps at least 77 mV of Vds above the
+kit's Vdsat, and the input tails more than 0.2 V (one-DDOFA operating points). Current sources in moderate inversion
+(the CMFB tails, xbc and the follower sinks) run below the kit's Vdsat.
+
+### Loop phase margin
+
+`loop`, extracted core, worst of integrator 1, integrator 2 and the replica, in the clean-clone CI sign-off run of
+a3fa4dc: 78.3° at tt, 75.5° at ss_cold, 83.7° at ss_hot and 67.7° at ff_cold; CMFB 65.8° to 78.1°. An earlier
+corner run with the same margins put the crossings at 1.8 to 8.9 MHz.
+
+### Peak output current
+
+1.8 µA into either output (the sink current), against the target of twice the largest output current of a 1 Vpp
+input up to f0 (3.6 µA). Not met; the complementary stage that doubled it made the loop too fast for a grounded
+compensation capacitor, and a Miller capacitor cannot sit on these outputs (`doc/notes.md`).
+
+# DDOFA, third cut: budget
+
+The second cut fails a user who drives the filter as an anti-aliasing filter is driven (the third-cut table
+under DDOFA in the plan). This section sets the budget that the third cut is sized against, before sizing. The
+design values are hand estimates from the gm/ID tables (`doc/gmid.md`, tt, 27 °C) and from the second cut's
+runs named in the text; each measured figure goes beside its line once its run exists.
+
+## What the filter asks of one DDOFA
+
+We work with one half of the filter at 1 Vpp differential, so 0.25 V peak on each side around vcm = 1.0 V. R1 is
+141 kΩ and R2 281 kΩ a side at the calibrated code (tt), and C1 = C2 is about 8 pF.
+
+**Peak current.** Above f0 the low-pass node carries almost nothing, so DDOFA1's R node follows the input and
+the current into R1 is 0.25 V / 141 kΩ = 1.77 µA. The R node is the high-pass output, whose gain stays at or under
+1 at Q 0.707, so no lower frequency asks for more. The class-A output delivered exactly this, so the loop opened
+at every peak. We ask for twice it, 3.6 µA out of and into each output. The push current is needed at the top of
+the R node's swing and the pull current at the bottom, so xpl must sink 3.6 µA with its drain at 0.75 V less the
+halves' common-mode shift, and the push devices source it at 1.25 V. The C node is 90° from the R node, so the
+copies into ion peak with ion near vcm.
+
+**Loop speed.** The f0 definitions (two-tone fit against −90°) split by −3.7 % at ss_hot with 4.3° of excess
+phase at 150 kHz, and by −1.8 % at tt. Taken as linear in the excess phase, 2 % allows about 2.3° at 150 kHz,
+which is a unity-gain frequency of each integrator loop of at least 150 kHz / 0.04 rad = 3.7 MHz at ss_hot. The
+phase margin must stay at 55° or more at ff_cold, where the loop is fastest. The second cut ran from 1.8 to
+8.9 MHz, a spread of 5 to 1, so tracking bias has to bring that spread to about 2.5 to 1 (3.7 to 9 MHz) for
+both ends to hold.
+
+**Loop gain at 50 and 100 kHz.** With the crossing at 3.7 MHz the loop gain is about 74 (37 dB) at 50 kHz, 37
+(31 dB) at 100 kHz and 25 at 150 kHz. The 50 kHz THD row asks for −50 dBc, and we give the DDOFAs 10 dB less than
+that, −60 dBc, so the resistors keep the rest. At 0.25 V that is 0.25 mV of harmonic content at DDOFA1's port,
+and the harmonics meet the loop gain at their own frequencies (37 at h2, 25 at h3). At 50 kHz R1 carries 0.43 µA
+and R2 0.61 µA at their peaks, both under a 1 µA standing current, so the stage stays in class A there and its
+distortion is small; the port error is set mostly by the loop gain at 150 kHz.
 
 **Blocker.** Each tone is 0.125 V peak a side at 200 and 210 kHz. The product at 190 kHz is generated at
 DDOFA1's port and reaches the output through the filter's own attenuation there, about 0.28. A product of
@@ -164,23 +296,69 @@ copies put into ion.
 |---|---|---|---|
 | Peak current, each output, each direction | ≥ 3.6 µA | 3.6 µA with the drains at 0.65 and 1.35 V | push xpu, pull xpl, copies xcu and xcl, mirrors xdn/xmn and xdp/xmp |
 | Standing current of each output device | within the noise budget | 1 µA, a third of the peak | translinear loop xbpl, xbfn, xbpu, xbfp |
-| Pull headroom at 0.65 V, 3.6 µA | degeneration drop plus Vdsat ≤ 0.55 V | 0.36 V on 100 kΩ plus 0.18 V at gm/ID 11 | xpl and xmn: W/L so that 3.6 µA is about 0.45 µA/µm at L 2 |
-| Push headroom at 1.35 V, 3.0 V ss_cold | drop plus Vsd ≤ 1.55 V | 0.36 V plus about 0.3 V | xpu, xrpu |
-| Noise into the C node at 10 kHz | ≤ 0.60 pA/√Hz | six degenerated sources at 100 to 130 kΩ, 0.3 pA/√Hz each, 0.73 pA/√Hz together, so degeneration of 150 kΩ where the headroom allows | xrpu, xrpl, xrcu, xrcl, xrdn, xrmn, xrdp, xrmp |
-| Io−/Io+ | σ ≤ 0.3 % | mirrors with 0.4 to 0.5 V of degeneration on res_high_po W 1 µm, 0.1 % matching | xdn/xmn, xdp/xmp, xcu against xpu, xcl against xpl |
-| Io+ + Io− | within ±20 nA | the copies see the drain voltages of the devices they copy (cascodes xdnc, xclc, xdpc, xmpc) | as the line above |
+| Pull headroom at 0.75 V, 3.6 µA | degeneration drop plus Vdsat ≤ 0.65 V less the common-mode shift | 0.36 V on 100 kΩ plus 0.2 V | xpl, xcl |
+| Push headroom at 1.25 V, 3.0 V ss_cold | drop plus Vsd ≤ 1.75 V | 0.24 V on 65 kΩ plus about 0.3 V | xpu, xrpu |
+| Noise into the C node at 10 kHz | ≤ 0.60 pA/√Hz | eight degenerated sources at 65 to 130 kΩ, 0.26 pA/√Hz each, 0.74 pA/√Hz together, over the target | xrpu, xrpl, xrcu, xrcl, xrdn, xrmn, xrdp, xrmp |
+| Io−/Io+ | σ ≤ 0.3 % | mirrors with 65 to 130 mV of degeneration at the 1 µA standing point, where the row reads, so mismatch is divided only by 1.6 to 2.3 | xdn/xmn, xdp/xmp, xcu against xpu, xcl against xpl |
+| Io+ + Io− | within ±20 nA (the row), a few nA for the halves' common mode | the copies see the drain voltages of the devices they copy (cascodes xdnc, xclc, xdpc, xmpc) | as the line above |
 | Loop unity-gain frequency | ≥ 3.7 MHz at ss_hot | input gm tracking 1/R | tails, from a reference that tracks the triode resistors |
 | Loop phase margin | ≥ 55° at ff_cold | 1.5 pF to vss through 50 kΩ on oa and ob, as now | xcca, xccb, xrza, xrzb |
 | Folding sinks against the tails | sinks above twice the largest tail at 85 °C | 17 µA against 8 µA now; a tracking tail of 9.5 µA at 85 °C needs 19 µA or sinks from the same reference | xna, xnb |
 | Supply current | the four DDOFAs and the replica's two within 1.4 mA for the whole filter | 77 µA a DDOFA now, about 85 µA with the class-AB stage and its bias | all |
 
+## First sizing of the class-AB stage
+
+The class-AB netlist is sized on branch i11-ddofa (commit 3f19e54) and drawn on i11-ddlay; it is not in the
+circuit that CI runs. Push xpu and its copy xcu are W 8 L 8 on 65 kΩ at about gm/ID 9, so pb follows the load
+cascodes over temperature; pull xpl and its copy xcl are L 10 on 100 kΩ; the floating pairs are W 16 (PMOS) and
+W 8 (NMOS); the CMFB weighs oa three to one against ob, so that the pull does not drive oa down onto a; the
+compensation is 5 pF through 15 kΩ. Block figures, schematic (`signoff sim --samples 0` with the ddofa layout
+left out, and 30 samples where given):
+
+| Row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Peak output current, least of four (≥ 3.6 µA) | 5.11 | 4.28 | 3.41, missed | 6.49 |
+| Loop phase margin (≥ 55°) | 89.4 | 77.8 | 97.9 | 74.3 |
+| CMFB phase margin (≥ 55°) | 70.1 | 68.1 | 76.4 | 62.0 |
+| Offset σ, 30 samples (≤ 4 mV) | 2.70 | | 2.71 | |
+| Io−/Io+ σ, 30 samples (≤ 0.3 %) | 0.282 % | | 0.256 % | |
+| Io+ + Io−, no mismatch (±20 nA) | 0.55 | 2.87 | −0.80 | 1.92 |
+| Supply current a DDOFA (µA) | 70.6 | 69.6 | 69.9 | 71.1 |
+
+The peak at ss_hot is limited by the pull copy into ion, whose cascode runs out of room at 85 °C with the
+resistors at their high end. The loop crossings came down to 0.71 MHz (integrator 1) and 2.16 MHz (integrator 2)
+at ss_hot in the review's scratch runs, well under the 3.7 MHz of the budget, and the tails are not yet biased
+to track the resistors. The DDOFA's port error over ±0.25 V grew from 0.21 to 1.07 mV at tt with this sizing,
+for a reason not yet found. The whole-filter rows (`calib`, `thd50`, `blocker`, `noise`) were not run on it.
+
 ## Common-mode path of the resistor pairs
 
 The third cut floats each pair's midpoint, so the pair is one channel between the halves' nodes and its
-square-law current no longer leaves through vcm. Each half's common mode then needs a path of its own. We use
-Rm of about 10.4 R from each midpoint to vcm in res_high_po (`cells/rpair_cm.spice`), with an NMOS switch that
-holds the midpoints on vcm until about 20 µs after `ready`. Rm sees only the pair's common-mode current, so it
-sets the common mode's own integrators about ten times slower than the differential ones. The figures that
-matter are the output common mode with a 1 Vpp 50 kHz tone running (no drift), its settling after the switch
-opens and after an overload, and that the common-mode path stays stable with each DDOFA loop at ff_cold and
-ss_hot. Their runs are on branch i11-rpair and named in `doc/notes.md` once they exist.
+square-law current no longer leaves through vcm. Each half's common mode then needs a path of its own. The design
+on branch i11-rpair uses a resistor Rc of about 21 R from each pin of a pair to vcm in res_high_po
+(`cells/rpair_cm.spice` there), and an NMOS switch that holds the midpoints on vcm until about 20 µs after
+`ready`. Rc is linear, so it shunts R by about 5 %, which the trim search takes up (the triode units went from
+L 14 to L 15 to keep the codes in range). A single resistor from the midpoint to vcm, the first try, held the
+midpoint's average on vcm, so the pair's even-order current lifted the band-pass common mode by 27 mV and the
+50 kHz THD read −48.2 dBc at tt (`doc/notes.md`).
+
+The branch is not merged. With it, `calib` at ff_cold read 93.50 kHz with Q 0.640 at code 1 with half, under
+the specification's 95 kHz (tt 98.16, ss_cold 102.74, ss_hot 97.98 kHz; `signoff sim` of the merge, DDOFA and R1
+pair extracted). The circuit that CI runs keeps the midpoints on vcm.
+
+Measured on branch i11-rpair with the DDOFA and R1 pair extracted and the rest schematic (`signoff sim`, one
+corner each):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| THD, 1 Vpp at 50 kHz (`thd50`, dBc) | −51.95 | −52.81 | −43.00 |
+| Output common-mode shift with the tone running (mV) | 2.30 | 2.19 | 5.69 |
+| Output common-mode drift over the analysed window (mV) | 0.002 | 0.006 | 0.000 |
+| Output common mode, settling to 1 mV after the hold opens (µs) | | 35 | 21 |
+| Output common mode, peak and settling to 1 mV after a 2× full-scale burst at f0 | | 41 mV, 171 µs | 77 mV, 170 µs |
+
+The output common mode decays with a time constant of 35 µs at ss_hot and 54 µs at ff_cold and overshoots once
+by about 1 mV without ringing, a pole pair near f0/21 at a Q of about 0.7, so the common-mode path is stable
+with the DDOFA loops at both corners (`tb/cm_recovery.sp` on the branch). At ff_cold the 50 kHz figure is the triode's own
+third-order term at the smallest overdrive (the R2 pair's fitted k3 is 0.44/V² against 0.12/V² at tt), which
+the common-mode path cannot mend.

@@ -313,3 +313,62 @@ yet.
 whole-circuit THD run (12 minutes) and the flow (2 minutes) add to the 18 calib and THD transients, 10 to 14
 minutes each, and two other simulations shared the cores. The sum, 258 CPU minutes, is already over 30 minutes on
 8 cores, so the whole-circuit runs themselves must get shorter. This is listed in `signoff/pending`.
+
+## Floating resistor pairs
+
+**A resistor from the midpoint to vcm kept the even-order term.** With each pair's midpoint tied to vcm through
+about 10 R, the 50 kHz THD read −48.2 dBc at tt (`thd50`, branch i11-rpair). The resistor holds the midpoint's
+average on vcm, so the pair's even-order current still lifts the band-pass common mode (27 mV with the tone
+running). Resistors of about 21 R from each pin to vcm let the whole pair float, and the figure went to −52.0 dBc.
+
+**The shunt pushed ff_cold's trim to code 0.** The pin resistors shunt R by about 5 %, and the trim search at
+ff_cold ended on the bottom code. The triode units went from L 14 to L 15, which put ff_cold at code 2 and ss_hot
+at 25 with half.
+
+**The model reads the DDOFAs' 50 kHz distortion low.** Its split gives −60.1 dBc with linear DDOFAs, while the
+transistors with linear resistors in place of the pairs read −54.9 dBc (scratch decks with ideal stand-ins, tt).
+
+**The blocker deck's steps were too coarse for its own measurement.** The window at 210 kHz needs steps of
+23.8 ns or less, and the deck allowed 40 ns, so its post script refused every record. The deck now steps at
+20 ns.
+
+**Floating pairs detuned the filter from the replica.** With the floating pairs merged, `calib` at ff_cold read
+93.50 kHz (Q 0.640), under the specification's 95 kHz. An AC run at ff_cold with node voltages showed the R1
+channel 5.9 mV and the R2 channel 11.7 mV above vcm, in the ratio of their pin resistors, while the replica's
+channel sat on its taps. A few nA of DC from each DDOFA into its R node reaches vcm only through the pin
+resistors (inferred from the lifts), and the lift raises R at the smallest overdrive. Holding the midpoints on vcm
+in a copy brought f0 back to 99.1 kHz. Pin resistors of about 5 R with L 17 units gave 96.4 kHz, but at the
+bottom code, so the floating pairs were backed out of main (`doc/attempts/thd_50k_3.md`).
+
+**The floating pairs made the blocker worse.** With full-scale tones at 200 and 210 kHz the floating pair forces
+equal and opposite currents in the two halves, so the R1 nodes' common mode swings from −29 to +190 mV when
+DDOFA1's class-A output runs out of current, and the product at 190 kHz went from −32.9 to −23.0 dBc at tt. The
+cure is the output current (the class-AB stage), not a stiffer common-mode path, which would shunt more of the
+triode.
+
+## Class-AB DDOFA (branches i11-ddofa and i11-ddlay, not merged)
+
+**Load cascodes in triode at ss_hot.** With the push device in weak inversion, pb fell with temperature much
+faster than the strong-inversion bias of pbc, and xpca/xpcb had −0.13 V of margin at ss_hot. The push devices now
+run at about gm/ID 9.
+
+**Pull peak of 1.21 µA at ss_cold.** The CMFB held the mean of oa and ob, so each pull drove oa down onto a and xca
+into triode. Weighting the CMFB three to one toward oa raised the pull peak to 4.28 µA.
+
+**Copy cascodes cut the copies off at peak current.** At cascode density the pull copy xcl reached triode before
+xpl. The copy cascodes are four times wider.
+
+**49° of loop margin at tt.** The output stage's gates on ob and pb make a pole with the zero resistor near the
+crossing. 5 pF through 15 kΩ restored 89° at tt and 74° at ff_cold, but lowered the crossing to 2.4 MHz at ss_hot,
+under the 3.7 MHz that the f0 definitions need.
+
+**The peak bench ran out of range.** Its ±12 µA sweep could not reach the 5 mV port error at ff_cold, where the
+output gives more, so the row had no value. It now sweeps ±23 µA.
+
+**Extracted resistors read high.** Magic extracts W 0.35 µm and W 1.4 µm poly resistors as the kit's fixed-width
+models `res_high_po_0p35` and `res_high_po_1p41`, while the schematic writes the generic `res_high_po` with a
+width. In a DC run at tt, 27 °C, the extracted values came out 14.1 to 15.5 % high for W 0.35, 3.0 % for W 1.4 and
+30.6 % for the short xrcm. LVS passes because it does not compare resistor bodies, so every whole-circuit bench
+runs the DDOFA's bias and degeneration resistors about 14 % higher than the schematic does. This holds for the
+second cut in CI too. Writing the fixed-width models in the netlists is the fix, not yet made.
+
