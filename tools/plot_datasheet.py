@@ -153,14 +153,18 @@ def plot_thd_frequency(runs, picture):
     bench = runs / "thd50" / "spec" / "thd50"
     if not bench.is_dir():
         raise MeasurementError(f"{bench}: no such folder")
-    curves, kinds = {}, set()
+    curves, kinds, failed = {}, set(), []
     for folder in sorted(bench.iterdir()):
-        match = re.fullmatch(r"(tt|ff_cold)_tone_([0-9.eEk+-]+)", folder.name)
+        match = re.fullmatch(r"(tt|ff_cold)_tone_([0-9]+)k", folder.name)
         if not match:
-            raise MeasurementError(f"{folder}: not a run at tt or ff_cold with a tone frequency")
+            raise MeasurementError(f"{folder}: not a run at tt or ff_cold with a tone frequency in kHz")
+        corner, tone = match.group(1), float(match.group(2))
         kinds.add(plot_calib.netlist(folder))
-        tone = printed(folder / "post.log", "tone_khz")
-        curves.setdefault(match.group(1), []).append((tone, printed(folder / "post.log", "thd_dbc")))
+        # A run whose post script refused the record (no THD figure) is drawn as a gap and named on the plot.
+        try:
+            curves.setdefault(corner, []).append((tone, printed(folder / "post.log", "thd_dbc")))
+        except MeasurementError:
+            failed.append(f"{corner} {tone:g} kHz")
     for corner in ("tt", "ff_cold"):
         if len(curves.get(corner, [])) < 2:
             raise MeasurementError(f"{bench}: {len(curves.get(corner, []))} runs at {corner}, the curve needs two or more")
@@ -176,10 +180,12 @@ def plot_thd_frequency(runs, picture):
     axes.set_ylabel("THD at the output (dBc)")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right", fontsize=7)
+    if failed:
+        axes.set_title(f"no THD figure: {', '.join(failed)} (see the datasheet)", fontsize=8, color="firebrick")
     figure.suptitle(f"thd50 bench, 1 Vpp differential, code from the trim search\n{' or '.join(sorted(kinds))}",
                     fontsize=9)
     save(figure, picture)
-    return {corner: sorted(points) for corner, points in curves.items()}
+    return {corner: sorted(points) for corner, points in curves.items()}, failed
 
 
 # output noise density
@@ -238,7 +244,7 @@ def main(argv=None):
     try:
         response = plot_response(arguments.runs, pictures / "datasheet_response.png")
         thd = plot_thd(arguments.runs, arguments.model, pictures / "datasheet_thd.png")
-        thd_frequency = plot_thd_frequency(arguments.runs, pictures / "datasheet_thd_frequency.png")
+        thd_frequency, thd_frequency_failed = plot_thd_frequency(arguments.runs, pictures / "datasheet_thd_frequency.png")
         noise = plot_noise(arguments.runs, pictures / "datasheet_noise.png")
         plot_calib.main(run_folder(arguments.runs, "calib", "tt") / "calib.dat", pictures / "calib_tt.png")
         spread = uncalibrated_f0(arguments.runs)
@@ -256,6 +262,8 @@ def main(argv=None):
     for index, (tone, _) in enumerate(thd_frequency["tt"]):
         values = [dict(points).get(tone) for _, points in sorted(thd_frequency.items())]
         print(f"{tone:10.0f}  " + "  ".join(f"{value:8.1f}" if value is not None else "       -" for value in values))
+    for name in thd_frequency_failed:
+        print(f"no THD figure at {name}")
     print(f"output noise at tt: {noise:.1f} uV rms")
     print(f"untrimmed output offset at tt: {offset_mean:.2f} mV mean, {offset_3sigma:.2f} mV three sigma")
 

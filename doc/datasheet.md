@@ -208,6 +208,25 @@ reaches -40 dBc at 1.79 Vpp differential, the full scale of the dynamic range. T
 from -10 dB upward. At -20 dB the transistor run sits about 15 dB above the model, where the harmonics are down
 at the level that the run's tolerances leave in the record.
 
+![THD against tone frequency](datasheet_thd_frequency.png)
+
+THD of one 1 Vpp differential tone against its frequency, at tt and ff_cold, at the code that the replica trim
+search finds (`thd50` with its `tone` parameter, extracted DDOFA and R1 pair, the rest schematic; runs of
+`signoff sim` on commit 1cfaaee, which has the same circuit as the sign-off run). An anti-aliasing filter takes
+full-scale signals anywhere in its band, and this is where the filter is weakest:
+
+| Tone (kHz) | 10 | 20 | 30 | 50 | 70 | 100 |
+|---|---|---|---|---|---|---|
+| THD at tt (dBc) | −75.7 | −58.8 | −47.8 | −39.2 | −34.5 | −29.7 |
+| THD at ff_cold (dBc) | −66.4 | −45.5 | −35.8 | −28.0 | −20.6 | none |
+
+The specification's THD row reads only the 10 kHz point. The project's row at 50 kHz (at most −50 dBc) is missed at
+every corner and stands in `signoff/pending`. The cause is the resistor pairs' midpoints on vcm, which turn each
+triode's even-order current into common-mode movement of each half and then into odd products (`doc/ddofa.md`).
+At ff_cold and 100 kHz the output settles into a state with a 50 kHz subharmonic of 0.21 V differential, larger
+than the 0.16 V tone itself, so no THD figure exists there. DDOFA1's class-A output runs out of current at these
+levels, and its loop is conditionally stable.
+
 ![Output noise density](datasheet_noise.png)
 
 The differential output noise density at tt, at the code that the trim search finds (`noise`, datasheet run, 126.1
