@@ -322,7 +322,7 @@ built", no run covers the case yet and the row stands in ``signoff/pending``.
      - Floating midpoints with a common-mode path for each half (Rm of about 10.4 R to vcm, a switch holding
        the midpoints until after ``ready``).
      - ``thd50`` (row ``thd_50k``, at most -50 dBc), the output common mode with the tone running, the model's
-       split, the datasheet's THD against frequency. Branch i11-rpair read -51.95 dBc at tt, -52.81 at ss_hot and
+       split, the datasheet's THD against frequency. The floating pairs read -51.95 dBc at tt, -52.81 at ss_hot and
        -43.00 at ff_cold, but moved calibrated f0 at ff_cold to 93.5 kHz, so main keeps the midpoints on vcm and
        the row stands in ``signoff/pending`` (``doc/attempts/thd_50k_1.md`` and on).
 
@@ -352,14 +352,14 @@ what was done:
        4.8 kHz (47 us envelope), so a common-mode step of more than about 10 mV would break the start-up row.
      - serious
      - Keep the common-mode step small (T1).
-     - Branch i11-rpair: ``startup`` at tt, 11.27 us; ``tb/cm_recovery.sp``, steps of 4.8 and -4.9 mV at ff_cold
+     - Floating pairs (``doc/candidates/floating_pairs.patch``, first version): ``startup`` at tt, 11.27 us; ``tb/cm_recovery.sp``, steps of 4.8 and -4.9 mV at ff_cold
        and ss_hot. Other corners and mismatch samples not run. Not in main.
    * - T3
      - The class-AB netlist's integrator crossings at ss_hot are 0.71 and 2.16 MHz, under the budget's 3.7 MHz;
        the tails are fixed copies of iref, and the compensation grew to 5 pF.
      - serious
      - Tails biased to track the resistors and a faster loop within the ff_cold margin (74 degrees leaves room).
-     - Not built: the class-AB stage is on branch i11-ddofa, unmerged.
+     - Not built: the class-AB stage is a candidate (``doc/candidates/class_ab_ddofa.patch``), not in main.
    * - T4
      - The budget described a resistor from each midpoint to vcm, while the netlist has Rc from each pin.
      - moderate
@@ -375,14 +375,14 @@ what was done:
      - The Io-/Io+ line assumed 0.4 to 0.5 V of degeneration; at the 1 uA standing point it is 65 to 130 mV.
      - moderate
      - The line was corrected.
-     - ``ddofa_offset``, 30 samples, branch i11-ddofa: 0.282 % at tt and 0.256 % at ss_hot (schematic), met
+     - ``ddofa_offset``, 30 samples, class-AB candidate: 0.282 % at tt and 0.256 % at ss_hot (schematic), met
        narrowly.
    * - T7
      - The pull headroom line disagreed with the netlist and took a ±0.35 V swing of the R node, which peaks at
        0.25 V (the high-pass output); the ion copies peak with ion near vcm.
      - minor
      - The line was restated for xpl at 0.75 V less the common-mode shift.
-     - ``ddofa_peak``, branch i11-ddofa: 3.41 uA at ss_hot, missed (4.28 to 6.49 uA at the other corners).
+     - ``ddofa_peak``, class-AB candidate: 3.41 uA at ss_hot, missed (4.28 to 6.49 uA at the other corners).
    * - T8
      - The 50 kHz THD line used the loop gain at the fundamental, where the harmonics meet 37 and 25.
      - minor

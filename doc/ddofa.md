@@ -308,8 +308,8 @@ copies put into ion.
 
 ## First sizing of the class-AB stage
 
-The class-AB netlist is sized on branch i11-ddofa (commit 3f19e54) and drawn on i11-ddlay; it is not in the
-circuit that CI runs. Push xpu and its copy xcu are W 8 L 8 on 65 kΩ at about gm/ID 9, so pb follows the load
+The class-AB netlist and its drawn core are kept as a candidate, `doc/candidates/class_ab_ddofa.patch`; they are not in the circuit
+that CI runs. Push xpu and its copy xcu are W 8 L 8 on 65 kΩ at about gm/ID 9, so pb follows the load
 cascodes over temperature; pull xpl and its copy xcl are L 10 on 100 kΩ; the floating pairs are W 16 (PMOS) and
 W 8 (NMOS); the CMFB weighs oa three to one against ob, so that the pull does not drive oa down onto a; the
 compensation is 5 pF through 15 kΩ. Block figures, schematic (`signoff sim --samples 0` with the ddofa layout
@@ -335,18 +335,18 @@ for a reason not yet found. The whole-filter rows (`calib`, `thd50`, `blocker`, 
 
 The third cut floats each pair's midpoint, so the pair is one channel between the halves' nodes and its
 square-law current no longer leaves through vcm. Each half's common mode then needs a path of its own. The design
-on branch i11-rpair uses a resistor Rc of about 21 R from each pin of a pair to vcm in res_high_po
-(`cells/rpair_cm.spice` there), and an NMOS switch that holds the midpoints on vcm until about 20 µs after
+in `doc/candidates/floating_pairs.patch` uses a resistor Rc of about 21 R from each pin of a pair to vcm in res_high_po
+(`cells/rpair_cm.spice` in the patch), and an NMOS switch that holds the midpoints on vcm until about 20 µs after
 `ready`. Rc is linear, so it shunts R by about 5 %, which the trim search takes up (the triode units went from
 L 14 to L 15 to keep the codes in range). A single resistor from the midpoint to vcm, the first try, held the
 midpoint's average on vcm, so the pair's even-order current lifted the band-pass common mode by 27 mV and the
 50 kHz THD read −48.2 dBc at tt (`doc/notes.md`).
 
-The branch is not merged. With it, `calib` at ff_cold read 93.50 kHz with Q 0.640 at code 1 with half, under
+It is not in main. With its first version (pin resistors of about 21 R, units at L 15), `calib` at ff_cold read 93.50 kHz with Q 0.640 at code 1 with half, under
 the specification's 95 kHz (tt 98.16, ss_cold 102.74, ss_hot 97.98 kHz; `signoff sim` of the merge, DDOFA and R1
 pair extracted). The circuit that CI runs keeps the midpoints on vcm.
 
-Measured on branch i11-rpair with the DDOFA and R1 pair extracted and the rest schematic (`signoff sim`, one
+Measured on that first version with the DDOFA and R1 pair extracted and the rest schematic (`signoff sim`, one
 corner each):
 
 | Figure | tt | ss_hot | ff_cold |
@@ -359,6 +359,6 @@ corner each):
 
 The output common mode decays with a time constant of 35 µs at ss_hot and 54 µs at ff_cold and overshoots once
 by about 1 mV without ringing, a pole pair near f0/21 at a Q of about 0.7, so the common-mode path is stable
-with the DDOFA loops at both corners (`tb/cm_recovery.sp` on the branch). At ff_cold the 50 kHz figure is the triode's own
+with the DDOFA loops at both corners (`tb/cm_recovery.sp` in the patch). At ff_cold the 50 kHz figure is the triode's own
 third-order term at the smallest overdrive (the R2 pair's fitted k3 is 0.44/V² against 0.12/V² at tt), which
 the common-mode path cannot mend.

@@ -191,6 +191,14 @@ quantisation that calibration itself has.
 
 **Parallel mismatch samples.** `signoff sim` runs the samples of a row in parallel unless `-j` limits it.
 
+**A 100 kHz tone at ff_cold halves its own frequency.** With 1 Vpp differential at 100 kHz, ff_cold, code held
+from the trim search, the output settled into a state whose largest component is a 50 kHz subharmonic of 0.21 V
+against 0.16 V at 100 kHz (`thd50` with `tone=100k`, datasheet runs on 1cfaaee), so the post script refused to read
+a THD. DDOFA1's class-A output delivers 1.8 µA, and its loop, with R1 in series with C1, is conditionally stable,
+so a saturated loop can hold a large-signal state. The class-AB stage (`doc/candidates/class_ab_ddofa.patch`) is
+the fix under way; the blocker row and this case are its tests.
+
+
 ## Drawn core
 
 Each entry comes from a `signoff run signoff/core.toml` that failed on the layout.
@@ -316,16 +324,8 @@ minutes each, and two other simulations shared the cores. The sum, 258 CPU minut
 
 ## Floating resistor pairs
 
-**A 100 kHz tone at ff_cold halves its own frequency.** With 1 Vpp differential at 100 kHz, ff_cold, code held
-from the trim search, the output settled into a state whose largest component is a 50 kHz subharmonic of 0.21 V
-against 0.16 V at 100 kHz (`thd50` with `tone=100k`, datasheet runs on 1cfaaee), so the post script refused to read
-a THD. DDOFA1's class-A output delivers 1.8 µA, and its loop, with R1 in series with C1, is conditionally stable,
-so a saturated loop can hold a large-signal state. The class-AB stage (`doc/candidates/class_ab_ddofa.patch`) is
-the fix under way; the blocker row and this case are its tests.
-
-
 **A resistor from the midpoint to vcm kept the even-order term.** With each pair's midpoint tied to vcm through
-about 10 R, the 50 kHz THD read −48.2 dBc at tt (`thd50`, branch i11-rpair). The resistor holds the midpoint's
+about 10 R, the 50 kHz THD read −48.2 dBc at tt (`thd50`, first floating-pair version). The resistor holds the midpoint's
 average on vcm, so the pair's even-order current still lifts the band-pass common mode (27 mV with the tone
 running). Resistors of about 21 R from each pin to vcm let the whole pair float, and the figure went to −52.0 dBc.
 
@@ -354,7 +354,7 @@ DDOFA1's class-A output runs out of current, and the product at 190 kHz went fro
 cure is the output current (the class-AB stage), not a stiffer common-mode path, which would shunt more of the
 triode.
 
-## Class-AB DDOFA (branches i11-ddofa and i11-ddlay, not merged)
+## Class-AB DDOFA (candidate, not in main)
 
 **Load cascodes in triode at ss_hot.** With the push device in weak inversion, pb fell with temperature much
 faster than the strong-inversion bias of pbc, and xpca/xpcb had −0.13 V of margin at ss_hot. The push devices now

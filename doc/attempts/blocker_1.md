@@ -1,12 +1,12 @@
 # Blocker product, attempt 1: class-AB output, first sizing
 
-Change: the class-A output became a class-AB stage with one signal path (branch i11-ddofa, commit 3f19e54): push
+Change: the class-A output became a class-AB stage with one signal path (`doc/candidates/class_ab_ddofa.patch`): push
 xpu and pull xpl drive the R node, ion gets copies of both through degenerated mirrors, a floating pair in each
-folded branch sets the standing current of about 1 µA, and the compensation is 5 pF through 15 kΩ. Drawn on branch
-i11-ddlay (core SIGNOFF PASS).
+folded branch sets the standing current of about 1 µA, and the compensation is 5 pF through 15 kΩ. Its drawn core
+passed `signoff run signoff/core.toml` (SIGNOFF PASS).
 
-Result (DDOFA and R1 pair extracted, the rest schematic, midpoints of the pairs on vcm, `signoff sim` of a
-scratch merge of 0098361 with i11-ddlay): `blocker` at tt −30.17 dBc at code 16, against −32.86 dBc with the
+Result (DDOFA and R1 pair extracted, the rest schematic, midpoints of the pairs on vcm, `signoff sim` of the
+patch applied to 0098361): `blocker` at tt −30.17 dBc at code 16, against −32.86 dBc with the
 class-A stage. `calib` at tt read 95.09 kHz with Q 0.802, and at ss_hot 87.23 kHz with Q 0.952, which breaks the
 specification's f0 and Q rows, so the stage cannot be merged as it is.
 

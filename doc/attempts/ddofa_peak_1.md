@@ -1,10 +1,10 @@
 # DDOFA peak output current, attempt 1: class-AB output
 
-Change: the class-AB stage of branch i11-ddofa, first as written (commit 1a42d90: push and pull W 20 L 2 and
-W 2 L 8 on 100 and 130 kΩ) and then sized for headroom (commit 3f19e54: push W 8 L 8 on 65 kΩ at gm/ID 9, pull L 10
+Change: the class-AB stage of `doc/candidates/class_ab_ddofa.patch`, first as written ( push and pull W 20 L 2 and
+W 2 L 8 on 100 and 130 kΩ) and then sized for headroom, as in the patch ( push W 8 L 8 on 65 kΩ at gm/ID 9, pull L 10
 on 100 kΩ, copy cascodes four times wider, the CMFB weighted three to one toward oa).
 
-Result (`ddofa_peak`, schematic, `signoff sim --samples 0`): 1a42d90 read 3.91 µA at tt; 3f19e54 read 5.11 µA at
+Result (`ddofa_peak`, schematic, `signoff sim --samples 0`): the first read 3.91 µA at tt; the sized stage read 5.11 µA at
 tt, 4.28 at ss_cold, 3.41 at ss_hot and 6.49 at ff_cold. An intermediate sizing with only the compensation changed
 read 1.21 µA at ss_cold (the pull drove oa onto a) and 3.40 µA at ss_hot.
 
