@@ -212,7 +212,8 @@ at the level that the run's tolerances leave in the record.
 
 THD of one 1 Vpp differential tone against its frequency, at tt and ff_cold, at the code that the replica trim
 search finds (`thd50` with its `tone` parameter, extracted DDOFA and R1 pair, the rest schematic; runs of
-`signoff sim` on commit 1cfaaee, which has the same circuit as the sign-off run). An anti-aliasing filter takes
+`signoff sim` with the deck of commit 1cfaaee, whose circuit is the sign-off run's; the 20, 30 and 50 kHz points
+ran with the deck's previous version, which had the same window and steps at those tones). An anti-aliasing filter takes
 full-scale signals anywhere in its band, and this is where the filter is weakest:
 
 | Tone (kHz) | 10 | 20 | 30 | 50 | 70 | 100 |

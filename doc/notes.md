@@ -193,7 +193,7 @@ quantisation that calibration itself has.
 
 **A 100 kHz tone at ff_cold halves its own frequency.** With 1 Vpp differential at 100 kHz, ff_cold, code held
 from the trim search, the output settled into a state whose largest component is a 50 kHz subharmonic of 0.21 V
-against 0.16 V at 100 kHz (`thd50` with `tone=100k`, datasheet runs on 1cfaaee), so the post script refused to read
+against 0.16 V at 100 kHz (`thd50` with `tone=100k`, the deck of 1cfaaee), so the post script refused to read
 a THD. DDOFA1's class-A output delivers 1.8 µA, and its loop, with R1 in series with C1, is conditionally stable,
 so a saturated loop can hold a large-signal state. The class-AB stage (`doc/candidates/class_ab_ddofa.patch`) is
 the fix under way; the blocker row and this case are its tests.
