@@ -140,7 +140,7 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 |---|---|
 | corner run | `signoff sim signoff/ovarc.toml calib thd ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on this circuit |
 | block corner run | `ddofa_offset` at the four corners, no mismatch |
-| sign-off run | `signoff run signoff/ovarc.toml` in `.ci/run` on a clean clone of commit a3fa4dc (SIGNOFF OPEN on the rows in `signoff/pending`) |
+| sign-off run | `signoff run signoff/ovarc.toml` in `.ci/run` on a clean clone of commit 99727bd (SIGNOFF OPEN on the rows in `signoff/pending`) |
 | datasheet run | `make datasheet` on this circuit (runs in `build/datasheet`) |
 | logic run | `make logic-bench` and `make reset-test` in Icarus on this RTL |
 | model run | `make model`: the model bench at tt, its block decks and its own whole-circuit THD run |
@@ -154,13 +154,13 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 |---|---|---|---|---|---|---|
 | f0 after calibration (kHz) | 95 to 105 | 98.08 | 95.28 (ss_hot) | extracted | corner run | met |
 | f0 after calibration, 5 mismatch samples at tt (kHz) | 95 to 105 | 97.33 to 101.51 | 97.33 (sample 4) | extracted | sign-off run | met |
-| THD, 1 Vpp at 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -65.6 (ff_cold) | extracted | corner run | met |
-| THD, 5 mismatch samples at tt (dBc) | at most -40 | -76.4 to -73.6 | -73.6 (sample 4) | extracted | sign-off run | met |
+| THD, 1 Vpp at 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -65.9 (ss_hot) | extracted | sign-off run | met |
+| THD, 5 mismatch samples at tt (dBc) | at most -40 | -75.9 to -73.6 | -73.6 (sample 4) | extracted | sign-off run | met |
 | Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 126.1 | 132.1 (ff_cold) | extracted, .noise | sign-off run | met |
 | DDOFA loop phase margin, worst DDOFA (deg) | at least 55 | 78.3 | 67.7 (ff_cold) | extracted | sign-off run | met |
 | Calibration cycles after reset release | at most 80 | 66 | 66 (every corner) | extracted | corner run | met |
 | Supply current, VDDA and VDDD, at tt (mA) | at most 1.4 | 0.505 | | extracted | sign-off run | met |
-| Model THD minus transistor THD at tt (dB) | -3 to 3 | 1.74 | | model against extracted | model run | met |
+| Model THD minus transistor THD at tt (dB) | -3 to 3 | 1.55 | | model against extracted | sign-off run | met |
 | Comparator offset sigma, 30 samples (mV) | at most 3 | 2.31 | | schematic | sign-off run | met |
 | Passband gain at 10 kHz, tt (dB) | -0.5 to 0.5 | -0.027 | | extracted | sign-off run | met |
 | Q after calibration | 0.6 to 0.85 | 0.697 | 0.658 (ff_cold) | extracted | corner run | met |
@@ -171,8 +171,8 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 | Flow routing and DRC violations | 0 | 0 | | routed layout | flow run | met |
 | Flow setup slack (ns) | at least 0 | 993.5 | 993.5 (slow) | routed layout, OpenRCX | flow run | met |
 | Flow hold slack (ns) | at least 0 | 0.290 | 0.290 (fast) | routed layout, OpenRCX | flow run | met |
-| THD stretch (dBc) | at most -50 | -75.7 | -65.6 (ff_cold) | extracted | corner run | met |
-| Dynamic range, stretch (dB) | at least 70 | 74.0 | | model | model run | met |
+| THD stretch (dBc) | at most -50 | -75.7 | -65.9 (ss_hot) | extracted | sign-off run | met |
+| Dynamic range, stretch (dB) | at least 70 | 74.1 | | model | sign-off run | met |
 | f0 at the reset code 10000 (kHz) | none | 105.0 | 76.8 (ss_hot) to 157.1 (ff_cold) | extracted | datasheet run | printed |
 | Untrimmed output offset, 10 samples at tt (mV) | none | 2.1 mean | -35.4 to 39.5 (3 sigma) | extracted | datasheet run | printed |
 | f0 at -90 degrees in an AC run after a trim search (kHz) | 95 to 105 | 99.93 | 104.25 (ss_cold) | extracted | datasheet run | met |
@@ -182,9 +182,14 @@ from its schematic, marked "extracted" below. The runs named in the table are th
 | Q after calibration, design window | 0.67 to 0.74 | 0.697 | 0.658 (ff_cold), 0.743 (ss_hot) | extracted | corner run | missed, out of reach after three recorded attempts (`doc/attempts/`) |
 | R1 pair, p side against n side (%) | -0.5 to 0.5 | 0.00 | 0.00 | extracted | passives run | met |
 | R2 pair, p side against n side (%) | -0.5 to 0.5 | 0.00 | 0.00 | schematic | passives run | met |
+| THD, 1 Vpp at 50 kHz, trimmed code (dBc) | at most -50 | -39.2 | -28.0 (ff_cold) | extracted | sign-off run | missed, pending |
+| Blocker product at 190 kHz, 0.5 Vpp at 200 and 210 kHz (dBc) | at most -60 | -32.9 | -28.4 (ss_cold) | extracted | sign-off run | missed, pending |
+| f0 by two-tone fit against -90 degrees (%) | -2 to 2 | -1.82 | -3.68 (ss_hot) | extracted | sign-off run | missed, pending |
+| f0 after calibration, design window (kHz) | 97.5 to 102.5 | 98.08 | 95.28 (ss_hot) | extracted | sign-off run | missed, pending |
+| Untrimmed output offset, 10 samples at tt (mV) | 3 sigma within 20 | | -35.4 to 39.5 | extracted | sign-off run | missed, pending |
 
 The first 23 rows are the specification's. Of these, the two stretch rows and the two printed figures gate
-nothing. The last seven rows are the project's own targets.
+nothing. The last twelve rows are the project's own targets.
 
 Outside CI, the crossing run met f0 at ss_hot with the resistors low (98.34 kHz) and at ff, 3.0 V, 85 C
 (97.65 kHz). Its mismatch samples at ss_hot and ff_cold read 94.77 to 101.92 kHz, and one ss_hot sample falls
