@@ -117,7 +117,7 @@ compensation capacitor, and a Miller capacitor cannot sit on these outputs (`doc
 The second cut fails a user who drives the filter as an anti-aliasing filter is driven (the third-cut table
 under DDOFA in the plan). This section sets the budget that the third cut is sized against, before sizing. The
 design values are hand estimates from the gm/ID tables (`doc/gmid.md`, tt, 27 °C) and from the second cut's
-runs named in the text; each measured figure goes beside its line once its run exists.
+runs named in the text. The figures measured on the first class-AB sizing follow the table.
 
 ## What the filter asks of one DDOFA
 
@@ -132,11 +132,12 @@ the R node's swing and the pull current at the bottom, so xpl must sink 3.6 µA 
 halves' common-mode shift, and the push devices source it at 1.25 V. The C node is 90° from the R node, so the
 copies into ion peak with ion near vcm.
 
-**Loop speed.** The f0 definitions (two-tone fit against −90°) split by −3.7 % at ss_hot with 4.3° of excess
-phase at 150 kHz, and by −1.8 % at tt. Taken as linear in the excess phase, 2 % allows about 2.3° at 150 kHz,
+**Loop speed.** The f0 definitions (two-tone fit against −90°) split by −3.68 % at ss_hot and −1.82 % at tt
+(`ac`, clean-clone CI run of 99727bd, extracted DDOFA and R1 pair), with 4.3° of excess phase at 150 kHz at
+ss_hot (the plan's third-cut table). Taken as linear in the excess phase, 2 % allows about 2.3° at 150 kHz,
 which is a unity-gain frequency of each integrator loop of at least 150 kHz / 0.04 rad = 3.7 MHz at ss_hot. The
 phase margin must stay at 55° or more at ff_cold, where the loop is fastest. The second cut ran from 1.8 to
-8.9 MHz, a spread of 5 to 1, so tracking bias has to bring that spread to about 2.5 to 1 (3.7 to 9 MHz) for
+8.9 MHz (the corner run under Loop phase margin above), a spread of 5 to 1, so tracking bias has to bring that spread to about 2.5 to 1 (3.7 to 9 MHz) for
 both ends to hold.
 
 **Loop gain at 50 and 100 kHz.** With the crossing at 3.7 MHz the loop gain is about 74 (37 dB) at 50 kHz, 37
@@ -153,7 +154,8 @@ DDOFA1's port and reaches the output through the filter's own attenuation there,
 stay small at the two tones' combined peak of 1.77 µA. That is the main reason for the standing current.
 
 **Noise into the C node.** The second cut put 0.60 pA/√Hz at 10 kHz into its C node against the R2 pair's own
-0.24 pA/√Hz, and the filter's output noise came to 126 µV at tt and 132 µV at ff_cold against 150 µV. The
+0.24 pA/√Hz (one-DDOFA .noise deck, schematic), and the filter's output noise came to 126 µV at tt and 132 µV
+at ff_cold against 150 µV (`noise`, clean-clone CI run of 99727bd, extracted DDOFA and R1 pair). The
 third cut must not put more into the C node than the second did. Eight degenerated devices reach the C node: the
 push and pull devices on iop (the loop turns their noise on the R node into an equal correction that the copies
 put into ion), their copies, and both mirrors' two devices. At 1 µA standing current gm·Rs is only 0.6 to 1.3,
@@ -165,130 +167,6 @@ current falls; the `noise` row at ff_cold decides.
 21 R, 5.9 MΩ on the R2 pins). Io+ + Io− then sets the band-pass common mode as Icm·5.9 MΩ, 118 mV at the
 row's 20 nA, which eats the pins' linear range and the tails' 0.25 V of room at 3.0 V ss_cold. We hold
 |Io+ + Io−| to a few nA: 1.7 nA is 10 mV.
-
-## Budget by device
-
-Figures come from three runs, named in each line: the sign-off run (`signoff run signoff/ovarc.toml`, DDOFA on the
-extracted core, mismatch rows), `signoff sim signoff/ovarc.toml ... --samples 0` at the four corners on the extracted
-core, and one-DDOFA scratch decks on the schematic (operating points and .noise), which are not part of the project.
-
-### Offset, 4 mV σ
-
-Clean-clone CI sign-off run of a3fa4dc, 30 samples: 4.25 mV at tt and 4.31 mV at ss_hot, so the target is missed
-by 8 %. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
-
-The kit draws the mismatch of a g5v0d10v5 device as a threshold shift alone, 12 mV·µm/√(WL) for the PMOS and
-8.2 mV·µm/√(WL) for the NMOS, and that of a res_high_po body as 2.06 %·µm/√(WL). We split the offset by rerunning
-the same 30 seeds in scratch decks with the mismatch of every device outside one group turned off (each other
-instance gets `mult=1e12`, which enters only the mismatch term). At tt:
-
-| Group | σ, schematic | σ, extracted |
-|---|---|---|
-| input devices xm1 to xm4 | 3.06 mV | 3.87 mV |
-| load resistors xrla, xrlb (W 0.35 µm) | 1.55 mV | 1.28 mV |
-| cascoded loads xla, xlb | 0.76 mV | 0.77 mV |
-| sink resistors xrna, xrnb | 0.73 mV | 0.59 mV |
-| folding sinks xna, xnb | 0.61 mV | 0.57 mV |
-| keep-alive sinks xka, xkb | 0.29 mV | 0.34 mV |
-| every other device | under 0.03 mV | under 0.03 mV |
-| all | 3.09 mV | 4.25 mV |
-
-The input devices carry about three quarters of the variance (2 × 12 mV/√60 = 3.1 mV by hand). The extracted core
-draws each device as two fingers, so the same seeds land on other draws. The folding sinks refer only 0.6 mV to the
-input, because their 0.4 V of degeneration sets their current. Doubling the input devices met the target but
-moved calibrated f0 to 107.7 kHz at ss_cold. Widening the load resistors to W 1.4 µm and the loads to W 48 L 4
-read 3.57 and 3.58 mV with every f0, Q and THD row met in `signoff sim` (see `signoff/pending`); it is not in this
-circuit yet.
-
-### Output current ratio Io−/Io+, 0.3 % σ
-
-Met in the sign-off run at tt and ss_hot (30 samples). The systematic part is 0.12 to 0.28 % over the corners
-(`ddofa_offset`, extracted core); it is common to replica and filter.
-
-### Output common-mode current, ±20 nA
-
-−2.5 to +2.2 nA over the corners with no mismatch (`ddofa_offset`, extracted core). The tail copies a diode fed by
-exact copies of both sinks, and the diode's drain sits on a copy of the P pair, so it sees the tail's Vds.
-
-### Noise into the C node, below 4kT/R2
-
-Target 0.24 pA/√Hz at 27 °C. One-DDOFA .noise deck at tt, schematic: 0.60 pA/√Hz at 10 kHz and 0.44 pA/√Hz at
-100 kHz, so the target is missed by about 2×. The sinks xsa and xsb and their copies xnp1 and xnp2 carry about a
-sixth of the power each, the P tail and its diode most of the rest, the input devices 3 % each. The tail's and the
-copies' noise is common to both outputs, and the loop turns the part that lands on iop into an equal current on
-ion, so all of it reaches the C node. The filter's output noise row is still met (98.6 to 129.4 µV over the corners,
-`noise`, extracted core).
-
-### Supply current
-
-77 µA a DDOFA at tt with its 10 µA ibn (one-DDOFA operating point, schematic): input tails 16 µA, loads 20 µA,
-bias legs 20 µA, CMFB about 11 µA, output stage 7.5 µA and followers 2.7 µA.
-
-### Headroom at 3.0 V, ss_cold
-
-With all four pins at 0.7 V and at 1.3 V every device in the signal path keeps at least 77 mV of Vds above the
-kit's Vdsat, and the input tails more than 0.2 V (one-DDOFA operating points). Current sources in moderate inversion
-(the CMFB tails, xbc and the follower sinks) run below the kit's Vdsat.
-
-### Loop phase margin
-
-`loop`, extracted core, worst of integrator 1, integrator 2 and the replica, in the clean-clone CI sign-off run of
-a3fa4dc: 78.3° at tt, 75.5° at ss_cold, 83.7° at ss_hot and 67.7° at ff_cold; CMFB 65.8° to 78.1°. An earlier
-corner run with the same margins put the crossings at 1.8 to 8.9 MHz.
-
-### Peak output current
-
-1.8 µA into either output (the sink current), against the target of twice the largest output current of a 1 Vpp
-input up to f0 (3.6 µA). Not met; the complementary stage that doubled it made the loop too fast for a grounded
-compensation capacitor, and a Miller capacitor cannot sit on these outputs (`doc/notes.md`).
-
-# DDOFA, third cut: budget
-
-The second cut fails a user who drives the filter as an anti-aliasing filter is driven (the third-cut table
-under DDOFA in the plan). This section sets the budget that the third cut is sized against, before sizing. The
-design values are hand estimates from the gm/ID tables (`doc/gmid.md`, tt, 27 °C) and from the second cut's
-runs named in the text; each measured figure goes beside its line once its run exists.
-
-## What the filter asks of one DDOFA
-
-We work with one half of the filter at 1 Vpp differential, so 0.25 V peak on each side around vcm = 1.0 V. R1 is
-141 kΩ and R2 281 kΩ a side at the calibrated code (tt), and C1 = C2 is about 8 pF.
-
-**Peak current.** Above f0 the low-pass node carries almost nothing, so DDOFA1's R node follows the input and
-the current into R1 is 0.25 V / 141 kΩ = 1.77 µA. The R node is the high-pass output, whose gain stays at or under
-1 at Q 0.707, so no lower frequency asks for more. The class-A output delivered exactly this, so the loop opened
-at every peak. We ask for twice it, 3.6 µA out of and into each output. The push current is needed at the top of
-the R node's swing and the pull current at the bottom, so xpl must sink 3.6 µA with its drain at 0.75 V less the
-halves' common-mode shift, and the push devices source it at 1.25 V. The C node is 90° from the R node, so the
-copies into ion peak with ion near vcm.
-
-**Loop speed.** The f0 definitions (two-tone fit against −90°) split by −3.7 % at ss_hot with 4.3° of excess
-phase at 150 kHz, and by −1.8 % at tt. Taken as linear in the excess phase, 2 % allows about 2.3° at 150 kHz,
-which is a unity-gain frequency of each integrator loop of at least 150 kHz / 0.04 rad = 3.7 MHz at ss_hot. The
-phase margin must stay at 55° or more at ff_cold, where the loop is fastest. The second cut ran from 1.8 to
-8.9 MHz, a spread of 5 to 1, so tracking bias has to bring that spread to about 2.5 to 1 (3.7 to 9 MHz) for
-both ends to hold.
-
-**Loop gain at 50 and 100 kHz.** With the crossing at 3.7 MHz the loop gain is about 74 (37 dB) at 50 kHz, 37
-(31 dB) at 100 kHz and 25 at 150 kHz. The 50 kHz THD row asks for −50 dBc, and we give the DDOFAs 10 dB less than
-that, −60 dBc, so the resistors keep the rest. At 0.25 V that is 0.25 mV of harmonic content at DDOFA1's port,
-and the harmonics meet the loop gain at their own frequencies (37 at h2, 25 at h3). At 50 kHz R1 carries 0.43 µA
-and R2 0.61 µA at their peaks, both under a 1 µA standing current, so the stage stays in class A there and its
-distortion is small; the port error is set mostly by the loop gain at 150 kHz.
-
-**Blocker.** Each tone is 0.125 V peak a side at 200 and 210 kHz. The product at 190 kHz is generated at
-DDOFA1's port and reaches the output through the filter's own attenuation there, about 0.28. A product of
-−60 dBc of one input tone at the output is 0.125 mV a side, so the port may carry at most 0.45 mV a side at
-190 kHz. The loop gain at 200 kHz is about 18 (25 dB) at 3.7 MHz, so the stage's own third-order current must
-stay small at the two tones' combined peak of 1.77 µA. That is the main reason for the standing current.
-
-**Noise into the C node.** The second cut put 0.60 pA/√Hz at 10 kHz into its C node against the R2 pair's own
-0.24 pA/√Hz, and the filter's output noise came to 126 µV at tt and 132 µV at ff_cold against 150 µV. The
-third cut must not put more into the C node than the second did. A degenerated device carries current noise
-of about 4kT/Rs once gm·Rs is above 2, whatever its current, so its degeneration resistor sets its noise. Every
-device whose current reaches the C node counts: the push and pull copies, both mirrors, and the push and pull
-devices on iop as well, because the loop turns their noise on the R node into an equal correction that the
-copies put into ion.
 
 ## Budget by device
 

@@ -198,6 +198,10 @@ a THD. DDOFA1's class-A output delivers 1.8 µA, and its loop, with R1 in series
 so a saturated loop can hold a large-signal state. The class-AB stage (`doc/candidates/class_ab_ddofa.patch`) is
 the fix under way; the blocker row and this case are its tests.
 
+**The THD sweep's first runs were refused.** The 50 kHz deck read a fixed 100 µs window at 100 ns steps, which
+holds one period of 10 kHz (the measurement needs two) and is coarser than the 200 steps a period that 70 and
+100 kHz need. The deck now takes two periods or 100 µs, whichever is longer, at 200 steps a period or 100 ns,
+whichever is finer, and the post script checks both.
 
 ## Drawn core
 
@@ -322,7 +326,10 @@ whole-circuit THD run (12 minutes) and the flow (2 minutes) add to the 18 calib 
 minutes each, and two other simulations shared the cores. The sum, 258 CPU minutes, is already over 30 minutes on
 8 cores, so the whole-circuit runs themselves must get shorter. This is listed in `signoff/pending`.
 
-## Floating resistor pairs
+## Floating resistor pairs (candidate, not in main)
+
+Every figure in this section comes from `signoff sim` with the DDOFA and R1 pair extracted and the rest
+schematic, unless it says otherwise.
 
 **A resistor from the midpoint to vcm kept the even-order term.** With each pair's midpoint tied to vcm through
 about 10 R, the 50 kHz THD read −48.2 dBc at tt (`thd50`, first floating-pair version). The resistor holds the midpoint's
@@ -341,7 +348,7 @@ transistors with linear resistors in place of the pairs read −54.9 dBc (scratc
 20 ns.
 
 **Floating pairs detuned the filter from the replica.** With the floating pairs merged, `calib` at ff_cold read
-93.50 kHz (Q 0.640), under the specification's 95 kHz. An AC run at ff_cold with node voltages showed the R1
+93.50 kHz (Q 0.640), under the specification's 95 kHz. An AC run at ff_cold (a copy of `tb/ac.sp` with node voltages saved) showed the R1
 channel 5.9 mV and the R2 channel 11.7 mV above vcm, in the ratio of their pin resistors, while the replica's
 channel sat on its taps. A few nA of DC from each DDOFA into its R node reaches vcm only through the pin
 resistors (inferred from the lifts), and the lift raises R at the smallest overdrive. Holding the midpoints on vcm
@@ -355,6 +362,9 @@ cure is the output current (the class-AB stage), not a stiffer common-mode path,
 triode.
 
 ## Class-AB DDOFA (candidate, not in main)
+
+The block figures in this section come from `signoff sim` of `ddofa_dc`, `ddofa_peak` and `loop` on the schematic,
+and from scratch operating-point decks built from `ddofa_offset`.
 
 **Load cascodes in triode at ss_hot.** With the push device in weak inversion, pb fell with temperature much
 faster than the strong-inversion bias of pbc, and xpca/xpcb had −0.13 V of margin at ss_hot. The push devices now
@@ -370,13 +380,18 @@ xpl. The copy cascodes are four times wider.
 crossing. 5 pF through 15 kΩ restored 89° at tt and 74° at ff_cold, but lowered the crossing to 2.4 MHz at ss_hot,
 under the 3.7 MHz that the f0 definitions need.
 
+**The class-AB stage moved calibrated f0 out of the specification.** Applied to the filter with its drawn core,
+`calib` read 87.2 kHz with Q 0.952 at ss_hot and 95.1 kHz with Q 0.802 at tt (extracted DDOFA and R1 pair). The
+slow loop adds excess phase at f0, which raises Q and pulls the two-tone f0 down. The stage stays out of main
+until its loop reaches the budget's crossing with tails that track the resistors (`doc/attempts/blocker_1.md`).
+
 **The peak bench ran out of range.** Its ±12 µA sweep could not reach the 5 mV port error at ff_cold, where the
 output gives more, so the row had no value. It now sweeps ±23 µA.
 
 **Extracted resistors read high.** Magic extracts W 0.35 µm and W 1.4 µm poly resistors as the kit's fixed-width
 models `res_high_po_0p35` and `res_high_po_1p41`, while the schematic writes the generic `res_high_po` with a
-width. In a DC run at tt, 27 °C, the extracted values came out 14.1 to 15.5 % high for W 0.35, 3.0 % for W 1.4 and
+width. In a DC run of each resistor alone at tt, 27 °C, the extracted values came out 14.1 to 15.5 % high for W 0.35, 3.0 % for W 1.4 and
 30.6 % for the short xrcm. LVS passes because it does not compare resistor bodies, so every whole-circuit bench
-runs the DDOFA's bias and degeneration resistors about 14 % higher than the schematic does. This holds for the
-second cut in CI too. Writing the fixed-width models in the netlists is the fix, not yet made.
+runs the DDOFA's bias and degeneration resistors about 14 % higher than the schematic does. The second cut's drawn core in CI
+uses the same widths, so it runs the same way (inferred from the models, not measured on it). Writing the fixed-width models in the netlists is the fix, not yet made.
 

@@ -14,3 +14,5 @@ fitted k3 is 0.44/V² at ff_cold against 0.12/V² at tt, and the pairs alone (id
 −48.6 dBc there. Longer units would gain about 1.5 dB at most, because ss_hot already sits at code 25 of 31.
 Raising the overdrive at ff_cold needs the tuning string's range, or more DDOFA loop gain near 150 kHz, which the
 class-AB stage brings.
+The 10 kHz THD in the model bench's own whole-circuit run read −70.70 dBc at tt, against −75.73 dBc with the
+midpoints on vcm; its cause was not looked into.
