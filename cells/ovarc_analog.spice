@@ -1,19 +1,19 @@
 * OVARC analog top: filter, replica, tuning, comparator, shifters, bias and supply detector
 .subckt ovarc_analog vinp vinn voutp voutn vcm vrefp vrefn iref
-+ code0 code1 code2 code3 code4 half pre integ strobe chop cmp ready vdda vddd vss
++ code0 code1 code2 code3 code4 half range pre integ strobe chop cmp ready vdda vddd vss
 
 * bias
 xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda vss bias
 
 * filter
-xfilt vinp vinn voutp voutn vg vcm ibn1 ibn2 ibn3 ibn4 vdda vss biquad
+xfilt vinp vinn voutp voutn vg vgr vcm holda ibn1 ibn2 ibn3 ibn4 vdda vss biquad
 
 * gate voltage
-xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b hup hupb istr vg vcm vdda vss tune
+xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b hup hupb rga rgb istr vg vgr vcm vdda vss tune
 
 * replica and its reference taps
 xdiv vrefp vrefn tinp tinn tprep tpren vss refdiv
-xrep tinp tinn tprep tpren intega integb prea preb chopa chopb vg crp crn vcm ibn5 ibn6 vdda vss replica
+xrep tinp tinn tprep tpren intega integb prea preb chopa chopb vg vgr crp crn vcm holda ibn5 ibn6 vdda vss replica
 
 * comparator
 xcmp crp crn strobea cmpp cmpn vdda vss strongarm
@@ -25,6 +25,7 @@ xls2 code2 b2 b2b vddd vdda vss ls_up
 xls3 code3 b3 b3b vddd vdda vss ls_up
 xls4 code4 b4 b4b vddd vdda vss ls_up
 xlsh half hup hupb vddd vdda vss ls_up
+xlsr range rga rgb vddd vdda vss ls_up
 xlsp pre prea preb vddd vdda vss ls_up
 xlsi integ intega integb vddd vdda vss ls_up
 xlss strobe strobea strobeb vddd vdda vss ls_up
@@ -34,6 +35,9 @@ xlsc chop chopa chopb vddd vdda vss ls_up
 xdet vcm ibdet readya vdda vss supply_detect
 xlsd1 cmpp cmp vdda vddd vss ls_down
 xlsd2 readya ready vdda vddd vss ls_down
+
+* triode pairs' midpoints held on vcm until the DDOFAs have settled
+xhold readya ibdet holda vdda vss rpair_hold
 
 * wire-load estimates on the long runs
 cwvg vg vss 30f

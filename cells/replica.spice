@@ -1,5 +1,5 @@
 * Replica integrator: two DDOFA halves, an R2-type pair, Crep, chopping and phase switches
-.subckt replica tinp tinn tprep tpren integ integb pre preb chop chopb vg crp crn vcm ibn5 ibn6 vdda vss
+.subckt replica tinp tinn tprep tpren integ integb pre preb chop chopb vg vgr crp crn vcm hold ibn5 ibn6 vdda vss
 
 * chopper: swap the reference and precharge taps between the halves
 xcap1 tinp chopb ap vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; 0.8 to 1.2 V taps, gates only
@@ -38,7 +38,7 @@ xpn2 pn preb crn vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.
 * integrator halves, connected as the filter's integrator 2
 xdp vcm rinp vcm rrp rrp crp ibn5 vdda vss ddofa
 xdn vcm rinn vcm rrn rrn crn ibn6 vdda vss ddofa
-xrr rrp rrn vg vcm vdda vss rpair_r2
+xrr rrp rrn vg vgr vcm hold vdda vss rpair_r2
 xcp crp vss caprep
 xcn crn vss caprep
 

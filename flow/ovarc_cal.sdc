@@ -23,8 +23,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $shifted_inputs
 set_input_delay 0 -clock clk [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n}]
 
-# code and phases into ls_up, whose input sees the 5 V NMOS gate of its latch (about 20 fF) and
-# the route to the analog edge. done stays at VDDD and gets the same budget.
+# code, range and phases into ls_up, whose input sees the 5 V NMOS gate of its latch (about 20 fF)
+# and the route to the analog edge. done stays at VDDD and gets the same budget.
 set_output_delay -max $ls_up_ns -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 set_load 0.03 [all_outputs]

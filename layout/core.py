@@ -233,10 +233,29 @@ def tap_ring(sheet, outer, kind, width=0.34, metal="all"):
             sheet.cuts("mcon", area, 0.17, 0.19)
 
 
+def resistor_piece(sheet, left, y, width, length):
+    """One straight res_high_po body with a contact head at each end. Returns the bottom and top heads in li."""
+    slots = max(1, int((width - 0.16 + 0.52 + 1e-6) // 0.71))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    top = y + 2 * 2.08 + length
+    sheet.box("poly", left, y, left + width, top)
+    sheet.box("poly_resistor", left, y + 2.08, left + width, top - 2.08)
+    first = snap(left + (width - span) / 2)
+    for bottom in (y + 0.08, top - 2.08):
+        for slot in range(slots):
+            sheet.box("licon", first + slot * 0.71, bottom, first + slot * 0.71 + 0.19, bottom + 2.0)
+    return sheet.box("li", left, y, left + width, y + 2.16), sheet.box("li", left, top - 2.16, left + width, top)
+
+
+def resistor_pad(sheet, head):
+    placed = sheet.cuts("mcon", grown(head, -0.06), 0.17, 0.19)
+    return sheet.box("met1", placed[0] - 0.03, placed[1] - 0.06, placed[2] + 0.03, placed[3] + 0.06)
+
+
 def isolated_well(sheet, inner, rails):
-    """Isolated p-well around inner: its own tap ring, the n-well ring over the deep n-well edge, and a substrate ring.
-    rails names the nets of the p-well, the n-well and the substrate. Returns the outer edge."""
-    pwell_net, nwell_net, substrate_net = rails
+    """Isolated p-well around inner: its own tap ring, and the n-well ring over the deep n-well edge. rails names
+    the nets of the p-well and the n-well. Returns the p-well ring and the outer edge of the n-well."""
+    pwell_net, nwell_net = rails
     ptap = grown(inner, 0.34)
     tap_ring(sheet, ptap, "p")
     hole = grown(ptap, 0.5)
@@ -248,75 +267,207 @@ def isolated_well(sheet, inner, rails):
         sheet.box("nwell", *strip)
     ntap = grown(hole, 0.545 + 0.34)
     tap_ring(sheet, ntap, "n")
-    substrate = grown(outer_well, 0.5 + 0.34)
-    tap_ring(sheet, substrate, "p")
     sheet.label("met1", pwell_net, ptap[0] + 0.17, centre(ptap)[1])
     sheet.label("met1", nwell_net, ntap[0] + 0.17, centre(ntap)[1])
-    sheet.label("met1", substrate_net, substrate[0] + 0.17, centre(substrate)[1])
-    return substrate
+    return ptap, outer_well
+
+
+def chains(ends, start, stop):
+    """Series chains of two-terminal devices from the node start to the node stop, as (names, nodes) from start.
+    ends gives each device's two terminals."""
+    found = []
+    for name, pair in ends.items():
+        if start not in pair:
+            continue
+        names, nodes = [name], [start, pair[pair.index(start) - 1]]
+        while nodes[-1] != stop:
+            after = [other for other, terminals in ends.items() if nodes[-1] in terminals and other not in names]
+            if len(after) != 1:
+                sys.exit(f"{name}: node {nodes[-1]} is not in a plain series chain from {start} to {stop}")
+            names.append(after[0])
+            terminals = ends[after[0]]
+            nodes.append(terminals[terminals.index(nodes[-1]) - 1])
+        found.append((names, nodes))
+    return found
 
 
 # rpair_r1
 
+# rows from the bottom between the dummies, as (side, gate); the top half repeats the bottom half mirrored
+ROWS = [("p", "vg"), ("n", "vgr"), ("n", "vg"), ("p", "vgr")]
+
+
 def rpair_r1(devices):
-    """Four triode units in ABBA rows between two dummies, all channels in the same direction, vcm on the left."""
+    """Eight series stacks, one a row, between two dummy rows in the isolated p-well, every unit with its channel
+    along x, its pin on the left and mid on the right. The Rc chains lie below the well, mirrored about its middle."""
     sheet = Sheet("rpair_r1")
-    units = {name: values for name, (_, model, values) in devices.items() if "nfet" in model}
-    sizes = {(values["w"], values["l"]) for values in units.values()}
+    fets = {name: (nodes, values) for name, (nodes, model, values) in devices.items() if "nfet" in model}
+    holds = [name for name, (nodes, _) in fets.items() if nodes[1] == "hold"]
+    if len(holds) != 1:
+        sys.exit("rpair_r1: one hold switch expected")
+    (hold_drain, _, hold_source, hold_body), hold_values = fets.pop(holds[0])
+    if {hold_source, hold_body} != {"vcm"}:
+        sys.exit("rpair_r1: the hold switch must have its source and body on vcm")
+    mid = hold_drain
+    sizes = {(values["w"], values["l"]) for _, values in fets.values()}
     if len(sizes) != 1:
         sys.exit(f"rpair_r1: the units must match, found sizes {sizes}")
     width, length = sizes.pop()
-    order = [None, "xa1", "xb1", "xb2", "xa2", None]
-    pitch = snap(width + HEAD + 0.75)
-    right_column = END + length
 
-    rows = {}
-    for index, name in enumerate(order):
+    # stacks by side and gate
+    ends = {name: (nodes[0], nodes[2]) for name, (nodes, _) in fets.items()}
+    stacks = {}
+    for side in ("p", "n"):
+        for names, nodes in chains(ends, side, mid):
+            gates = {fets[name][0][1] for name in names}
+            if len(gates) != 1:
+                sys.exit(f"rpair_r1: stack {names[0]} has gates on {sorted(gates)}")
+            stacks.setdefault((side, gates.pop()), []).append((names, nodes))
+    if sorted(stacks) != sorted(ROWS) or any(len(found) != 2 for found in stacks.values()):
+        sys.exit(f"rpair_r1: two stacks expected for each of {ROWS}")
+    order = [stacks[key][0] for key in ROWS] + [stacks[key][1] for key in reversed(ROWS)]
+    longest = max(len(names) for names, _ in order)
+
+    # rows: stacks right-aligned, so the fingers of every row line up and mid is one column
+    pitch = snap(width + HEAD + 0.75)
+    step = END + length
+    right = longest * step + END
+    rows = []
+    for index, stack in enumerate([None] + order + [None]):
         y = index * pitch
-        rows[name or f"dummy{index}"] = unit = strip(sheet, 0, y, "n", width, length, ["vg"], ["vcm", "drain"], pads=False)
-        if name is None:
+        if stack is None:
+            unit = strip(sheet, 0, y, "n", width, length, ["vcm"] * longest, ["vcm"] * (longest + 1), pads=False)
             # dummy: gate, source and drain on vcm through li
             head = unit.heads[0]
-            sheet.box("li", 0.06, y + width / 2, 0.23, head[3])
-            sheet.box("li", right_column + 0.06, y + width / 2, right_column + 0.23, head[3])
-            sheet.box("li", 0.06, head[1], right_column + 0.23, head[3])
+            for column in range(longest + 1):
+                sheet.box("li", column * step + 0.06, y + width / 2, column * step + 0.23, head[3])
+            sheet.box("li", 0.06, head[1], longest * step + 0.23, head[3])
+        else:
+            names, nodes = stack
+            gate = fets[names[0]][0][1]
+            unit = strip(sheet, (longest - len(names)) * step, y, "n", width, length, [gate] * len(names), nodes, pads=False)
+        rows.append(unit)
+    dummies, stacked = [rows[0], rows[-1]], rows[1:-1]
+    placed = list(zip(ROWS + ROWS[::-1], stacked))
 
-    # vcm on the left column of every row
-    bottom, top = rows["dummy0"].columns[0].area, rows[f"dummy{len(order) - 1}"].columns[0].area
-    vcm_bar = sheet.box("met1", bottom[0], bottom[1], top[2], top[3])
+    # mid on one met1 bar down the right column
+    bottom, top = stacked[0].columns[-1].area, stacked[-1].columns[-1].area
+    mid_bar = sheet.box("met1", bottom[0], bottom[1], top[2], top[3])
 
-    # drains out to the right: p on met2 to the top edge, n on met2 to the bottom edge
-    p_x, n_x = right_column + 1.0, right_column + 1.8
-    for name, x in (("xa1", p_x), ("xa2", p_x), ("xb1", n_x), ("xb2", n_x)):
-        column = rows[name].columns[1].area
-        y = centre(column)[1]
-        sheet.box("met1", column[0], y - 0.16, x + 0.16, y + 0.16)
+    # pins out to the left, onto the p and n lines
+    lines = {"p": -1.0, "n": -2.2}
+    for (side, _), unit in placed:
+        pad = unit.columns[0].area
+        x, y = lines[side], centre(pad)[1]
+        sheet.box("met1", x - 0.16, y - 0.16, pad[2], y + 0.16)
         sheet.via((x - 0.16, y - 0.16, x + 0.16, y + 0.16), "met1", "met2")
 
-    # gates: a pad on each head, joined on met2 up the middle
-    gate_x = END + length / 2
-    for name in ("xa1", "xb1", "xb2", "xa2"):
-        head = rows[name].heads[0]
-        y = centre(head)[1]
-        sheet.cuts("mcon", (gate_x - 0.3, head[1], gate_x + 0.3, head[3]), 0.17, 0.19)
-        sheet.box("met1", gate_x - 0.4, y - 0.16, gate_x + 0.4, y + 0.16)
-        sheet.via((gate_x - 0.16, y - 0.16, gate_x + 0.16, y + 0.16), "met1", "met2")
+    # gates: a pad on each head over the fingers that every row has, vg and vgr on met2 lines side by side
+    middle = snap(((longest - min(len(names) for names, _ in order)) * step + right) / 2)
+    gate_x = {"vg": middle - 0.5, "vgr": middle + 0.5}
+    for (_, gate), unit in placed:
+        head = unit.heads[0]
+        x, y = gate_x[gate], centre(head)[1]
+        sheet.cuts("mcon", (x - 0.3, head[1], x + 0.3, head[3]), 0.17, 0.19)
+        sheet.box("met1", x - 0.4, y - 0.16, x + 0.4, y + 0.16)
+        sheet.via((x - 0.16, y - 0.16, x + 0.16, y + 0.16), "met1", "met2")
+    lowest_head = centre(stacked[0].heads[0])[1]
 
-    array = around([unit.extent for unit in rows.values()] + [vcm_bar, (0, 0, n_x + 0.16, 0)])
-    inner = grown(array, 0.6)
-    ptap = grown(inner, 0.34)
-    sheet.box("met1", vcm_bar[0], ptap[1], vcm_bar[2], ptap[3])
-    edge = isolated_well(sheet, inner, ("vcm", "vdda", "vss"))
+    # hold switch right of mid, level with the middle of the stacks
+    hold_width, hold_length = hold_values["w"], hold_values["l"]
+    hold_y = snap((centre(stacked[0].columns[0].area)[1] + centre(stacked[-1].columns[0].area)[1] - hold_width) / 2)
+    hold = strip(sheet, right + 1.3, hold_y, "n", hold_width, hold_length, ["hold"], [mid, "vcm"], pads=False)
+    hold_mid, hold_vcm = (pin.area for pin in hold.columns)
+    level = centre(hold_mid)[1]
+    sheet.box("met1", mid_bar[0], level - 0.16, hold_mid[2], level + 0.16)
+    head = hold.heads[0]
+    hold_x, hold_head = centre(head)
+    sheet.cuts("mcon", head, 0.17, 0.19)
+    sheet.via((hold_x - 0.16, hold_head - 0.16, hold_x + 0.16, hold_head + 0.16), "met1", "met2")
+
+    array = around([unit.extent for unit in rows] + [hold.extent, (lines["n"] - 0.16, 0, 0, 0)])
+    ptap, outer_well = isolated_well(sheet, grown(array, 0.6), ("vcm", "vdda"))
+
+    # dummies and the hold's source to the p-well ring
+    low, high = dummies[0].columns[0].area, dummies[1].columns[0].area
+    sheet.box("met1", low[0], ptap[1], low[2], low[3])
+    sheet.box("met1", high[0], high[1], high[2], ptap[3])
+    sheet.box("met1", hold_vcm[0], level - 0.16, ptap[2] - 0.1, level + 0.16)
+
+    # Rc below the well: each pin's chain as pieces of equal length side by side, the p chain left of the middle
+    # and the n chain its mirror image, pin ends next to each other in the middle and vcm ends outside
+    resistors = {name: (nodes, model, values) for name, (nodes, model, values) in devices.items() if "res_high_po" in model}
+    ends = {name: (nodes[0], nodes[1]) for name, (nodes, _, _) in resistors.items()}
+    rc = {side: chains(ends, side, "vcm") for side in ("p", "n")}
+    if any(len(found) != 1 for found in rc.values()):
+        sys.exit("rpair_r1: one Rc chain from each pin to vcm expected")
+    segments = {side: [resistors[name][2]["l"] for name in found[0][0]] for side, found in rc.items()}
+    if len(set(segments["p"] + segments["n"])) != 1:
+        sys.exit(f"rpair_r1: the Rc segments must match, found {segments}")
+    _, model, values = resistors[rc["p"][0][0][0]]
+    # the fixed-width models carry their width in the name (res_high_po_0p35)
+    bar = values["w"] if "w" in values else float(model.rsplit("_", 1)[1].replace("p", "."))
+    count = len(segments["p"])
+    pitch = bar + RESISTOR_GAP
+    # pieces per segment to fill the well's width, an even number of pieces in all so both chain ends are on top
+    split = int((outer_well[2] - outer_well[0] + RESISTOR_GAP) // (2 * count * pitch))
+    split = max(split - (count * split) % 2, 2 if count % 2 else 1)
+    piece = snap(segments["p"][0] / split)
+    pieces = count * split
+    axis = snap(centre(outer_well)[0])
+    left = snap(axis - (2 * pieces * pitch - RESISTOR_GAP) / 2)
+    tracks = {"p": outer_well[1] - 0.6, "n": outer_well[1] - 1.8}
+    jog = outer_well[1] - 2.5
+    top = jog - 0.6
+    base = top - piece - 2 * 2.08
+    pads = {}
+    for side, direction in (("p", 1), ("n", -1)):
+        heads = []
+        for index in range(pieces):
+            x = left + index * pitch if direction > 0 else left + (2 * pieces - 1 - index) * pitch
+            heads.append(resistor_piece(sheet, x, base, bar, piece))
+        for index in range(pieces - 1):
+            one, other = heads[index][index % 2], heads[index + 1][index % 2]
+            sheet.box("li", min(one[0], other[0]), one[1], max(one[2], other[2]), one[3])
+        pads[side] = resistor_pad(sheet, heads[-1][1])
+        pads[side + "vcm"] = resistor_pad(sheet, heads[0][1])
+    block = (left, base, left + 2 * pieces * pitch - RESISTOR_GAP, top + 0.1)
+    sheet.box("rpm", *grown(block, 0.2))
+    sheet.box("psdm", *grown(block, 0.11))
+    sheet.box("npc", *grown(block, 0.095))
+
+    substrate = grown(around([grown(outer_well, 0.5), grown(block, 1.2)]), 0.34)
+    tap_ring(sheet, substrate, "p")
+    sheet.label("met1", "vss", substrate[0] + 0.17, centre(substrate)[1])
+    edge = substrate
     sheet.box("hvi", *grown(edge, 0.5))
 
-    heads = [centre(rows[name].heads[0])[1] for name in ("xa1", "xb1", "xb2", "xa2")]
-    drains = {name: centre(rows[name].columns[1].area)[1] for name in ("xa1", "xb1", "xb2", "xa2")}
-    sheet.box("met2", gate_x - 0.15, min(heads) - 0.16, gate_x + 0.15, edge[3])
-    sheet.box("met2", p_x - 0.15, min(drains["xa1"], drains["xa2"]) - 0.16, p_x + 0.15, edge[3])
-    sheet.box("met2", n_x - 0.15, edge[1], n_x + 0.15, max(drains["xb1"], drains["xb2"]) + 0.16)
-    sheet.label("met2", "vg", gate_x, edge[3] - 0.2)
-    sheet.label("met2", "p", p_x, edge[3] - 0.2)
-    sheet.label("met2", "n", n_x, edge[1] + 0.2)
+    # pins to the Rc chains: met2 tracks under the well, met1 down to the pads
+    for side in ("p", "n"):
+        pad, level = pads[side], tracks[side]
+        x = centre(pad)[0]
+        sheet.box("met2", lines[side] - 0.15, level - 0.15, x + 0.16, level + 0.15)
+        sheet.via((x - 0.16, level - 0.16, x + 0.16, level + 0.16), "met1", "met2")
+        sheet.box("met1", pad[0], pad[1], pad[2], level)
+
+    # vcm ends up to the p-well ring's lower corners, across the n-well ring on met2
+    for pad, x in ((pads["pvcm"], ptap[0] + 0.17), (pads["nvcm"], ptap[2] - 0.17)):
+        ring = ptap[1] + 0.17
+        sheet.via((x - 0.16, ring - 0.16, x + 0.16, ring + 0.16), "met1", "met2")
+        sheet.box("met2", x - 0.15, jog - 0.15, x + 0.15, ring)
+        sheet.via((x - 0.16, jog - 0.16, x + 0.16, jog + 0.16), "met1", "met2")
+        pad_x = centre(pad)[0]
+        sheet.box("met1", min(x, pad_x) - 0.16, jog - 0.16, max(x, pad_x) + 0.16, jog + 0.16)
+        sheet.box("met1", pad[0], pad[1], pad[2], jog)
+
+    # met2 lines to the top edge
+    for side in ("p", "n"):
+        sheet.box("met2", lines[side] - 0.15, tracks[side] - 0.15, lines[side] + 0.15, edge[3])
+    for x in gate_x.values():
+        sheet.box("met2", x - 0.15, lowest_head - 0.16, x + 0.15, edge[3])
+    sheet.box("met2", hold_x - 0.15, hold_head - 0.16, hold_x + 0.15, edge[3])
+    for net, x in list(lines.items()) + list(gate_x.items()) + [("hold", hold_x)]:
+        sheet.label("met2", net, x, edge[3] - 0.2)
     return sheet.cell
 
 
@@ -469,26 +620,11 @@ def resistor(sheet, x, y, width, length, ends):
     count = max(2, 2 * math.ceil(length / (2 * SEGMENT)))
     segment = snap(length / count)
     pitch = width + RESISTOR_GAP
-    slots = max(1, int((width - 0.16 + 0.52 + 1e-6) // 0.71))
-    span = slots * 0.19 + (slots - 1) * 0.52
-    heads = []
-    for index in range(count):
-        left = x + index * pitch
-        top = y + 2 * 2.08 + segment
-        sheet.box("poly", left, y, left + width, top)
-        sheet.box("poly_resistor", left, y + 2.08, left + width, top - 2.08)
-        first = snap(left + (width - span) / 2)
-        for bottom in (y + 0.08, top - 2.08):
-            for slot in range(slots):
-                sheet.box("licon", first + slot * 0.71, bottom, first + slot * 0.71 + 0.19, bottom + 2.0)
-        heads.append((sheet.box("li", left, y, left + width, y + 2.16), sheet.box("li", left, top - 2.16, left + width, top)))
+    heads = [resistor_piece(sheet, x + index * pitch, y, width, segment) for index in range(count)]
     for index in range(count - 1):
         side = index % 2 == 1
         sheet.box("li", heads[index][side][0], heads[index][side][1], heads[index + 1][side][2], heads[index][side][3])
-    pins = []
-    for net, head in zip(ends, (heads[0][1], heads[-1][1])):
-        placed = sheet.cuts("mcon", grown(head, -0.06), 0.17, 0.19)
-        pins.append(Pin(net, sheet.box("met1", placed[0] - 0.03, placed[1] - 0.06, placed[2] + 0.03, placed[3] + 0.06)))
+    pins = [Pin(net, resistor_pad(sheet, head)) for net, head in zip(ends, (heads[0][1], heads[-1][1]))]
     return pins, x + count * pitch - RESISTOR_GAP
 
 

@@ -1,10 +1,10 @@
 // Power-up calibration SAR of the MOS-C time constant.
-// After reset it waits for the down-shifted ready and then 24 more cycles, so that the replica
-// has settled whichever supply came up first. Two 5-bit binary searches follow, four cycles a bit
-// (precharge, integrate, settle, compare), the second one chopped with the comparator's sense
-// inverted and with half raised. The logic keeps the sum of the two pass codes, with code the sum
-// halved and half its LSB. Once done is set, an enable freezes every register (no clock gate), so
-// the result is held until the next reset.
+// After reset it waits for the down-shifted ready and 24 more cycles, then makes one comparison at
+// RangeCode with the range part off to decide range, and precharges for one extra cycle while vg
+// recovers from the range line. Two 5-bit binary searches follow in that setting, four cycles a bit
+// (precharge, integrate, settle, compare), the second chopped with half raised, and code and half
+// take the halved sum of the two pass codes. Once done is set, an enable freezes every register (no
+// clock gate), so the result is held until the next reset.
 
 module ovarc_cal (
   input  logic       clk,
@@ -13,6 +13,7 @@ module ovarc_cal (
   input  logic       ready,
   output logic [4:0] code,
   output logic       half,
+  output logic       range,
   output logic       precharge,
   output logic       integrate,
   output logic       strobe,
@@ -21,18 +22,21 @@ module ovarc_cal (
 );
 
   localparam logic [4:0] ResetCode    = 5'b10000;
+  localparam logic [4:0] RangeCode    = 5'd28;
   localparam logic [4:0] SettleCycles = 5'd24;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     PhasePrecharge,
     PhaseIntegrate,
     PhaseSettle,
-    PhaseCompare
+    PhaseCompare,
+    PhaseRecover
   } phase_t;
 
   logic       ready_meta;
   logic       ready_sync;
   logic       searching;
+  logic       deciding;
   logic [4:0] wait_count;
   phase_t     phase;
   logic [2:0] bit_index;
@@ -52,12 +56,14 @@ module ovarc_cal (
       ready_meta <= 1'b0;
       ready_sync <= 1'b0;
       searching  <= 1'b0;
+      deciding   <= 1'b0;
       wait_count <= '0;
       phase      <= PhasePrecharge;
       bit_index  <= 3'd4;
       first_code <= '0;
       code       <= ResetCode;
       half       <= 1'b0;
+      range      <= 1'b0;
       precharge  <= 1'b0;
       integrate  <= 1'b0;
       strobe     <= 1'b0;
@@ -73,7 +79,9 @@ module ovarc_cal (
           wait_count <= '0;
         end else if (wait_count == SettleCycles - 5'd1) begin
           searching <= 1'b1;
+          deciding  <= 1'b1;
           phase     <= PhasePrecharge;
+          code      <= RangeCode;
           precharge <= 1'b1;
         end else begin
           wait_count <= wait_count + 5'd1;
@@ -99,7 +107,16 @@ module ovarc_cal (
           PhaseCompare: begin
             strobe <= 1'b0;
             phase  <= PhasePrecharge;
-            if (bit_index != 3'd0) begin
+            if (deciding) begin
+              // A short replica at RangeCode needs the range part. The first trial goes out with
+              // the new range, and precharge stays high through PhaseRecover, because charging
+              // the range line pulls vg down and vg needs a cycle to recover.
+              range     <= cmp;
+              deciding  <= 1'b0;
+              code      <= ResetCode;
+              precharge <= 1'b1;
+              phase     <= PhaseRecover;
+            end else if (bit_index != 3'd0) begin
               bit_index <= bit_index - 3'd1;
               code      <= decided | (5'b00001 << (bit_index - 3'd1));
               precharge <= 1'b1;
@@ -120,6 +137,10 @@ module ovarc_cal (
               done      <= 1'b1;
             end
           end
+
+          PhaseRecover: phase <= PhasePrecharge;
+
+          default: phase <= PhasePrecharge;
         endcase
       end
     end

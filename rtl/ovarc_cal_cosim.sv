@@ -12,17 +12,18 @@
 //
 // | d_cosim position | out_vec bit | signal |
 // |---|---|---|
-// | 0 | 10 | half |
-// | 1 | 9 | done |
-// | 2 | 8 | chop |
-// | 3 | 7 | strobe |
-// | 4 | 6 | integrate |
-// | 5 | 5 | precharge |
-// | 6 to 10 | 4 to 0 | code[4] to code[0] |
+// | 0 | 11 | range |
+// | 1 | 10 | half |
+// | 2 | 9 | done |
+// | 3 | 8 | chop |
+// | 4 | 7 | strobe |
+// | 5 | 6 | integrate |
+// | 6 | 5 | precharge |
+// | 7 to 11 | 4 to 0 | code[4] to code[0] |
 
 module ovarc_cal_cosim (
   input  logic [3:0] in_vec,
-  output logic [10:0] out_vec
+  output logic [11:0] out_vec
 );
 
   ovarc_cal cal (
@@ -32,6 +33,7 @@ module ovarc_cal_cosim (
     .ready     (in_vec[3]),
     .code      (out_vec[4:0]),
     .half      (out_vec[10]),
+    .range     (out_vec[11]),
     .precharge (out_vec[5]),
     .integrate (out_vec[6]),
     .strobe    (out_vec[7]),

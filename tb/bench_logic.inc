@@ -15,9 +15,10 @@ crst rst_n 0 5f
 
 abridge_in [ready cmp rst_n clk] [d_ready d_cmp d_rst_n d_clk] to_digital
 acal [d_ready d_cmp d_rst_n d_clk]
-+ [d_half d_done d_chop d_strobe d_integrate d_precharge d_code4 d_code3 d_code2 d_code1 d_code0] sar
-abridge_out [d_half d_done d_chop d_strobe d_integrate d_precharge d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [a_half a_done a_chop a_strobe a_integrate a_precharge a_code4 a_code3 a_code2 a_code1 a_code0] to_analog
++ [d_range d_half d_done d_chop d_strobe d_integrate d_precharge d_code4 d_code3 d_code2 d_code1 d_code0] sar
+abridge_out
++ [d_range d_half d_done d_chop d_strobe d_integrate d_precharge d_code4 d_code3 d_code2 d_code1 d_code0]
++ [a_range a_half a_done a_chop a_strobe a_integrate a_precharge a_code4 a_code3 a_code2 a_code1 a_code0] to_analog
 
 * the logic's output cells
 xbuf_done a_done 0 0 vddd vddd done sky130_fd_sc_hd__buf_2
@@ -31,8 +32,9 @@ xbuf_code2 a_code2 0 0 vddd vddd code2 sky130_fd_sc_hd__buf_2
 xbuf_code1 a_code1 0 0 vddd vddd code1 sky130_fd_sc_hd__buf_2
 xbuf_code0 a_code0 0 0 vddd vddd code0 sky130_fd_sc_hd__buf_2
 xbuf_half a_half 0 0 vddd vddd half sky130_fd_sc_hd__buf_2
+xbuf_range a_range 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 cdone done 0 0.5p
 
 * the analog top
-xdut vinp vinn voutp voutn vcm vrefp vrefn iref code0 code1 code2 code3 code4 half pre integ strobe chop cmp ready
+xdut vinp vinn voutp voutn vcm vrefp vrefn iref code0 code1 code2 code3 code4 half range pre integ strobe chop cmp ready
 + vdda vddd 0 ovarc_analog

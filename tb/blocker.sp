@@ -4,7 +4,7 @@
 .include $ROOT/cells/ovarc_analog.spice
 .include $ROOT/tb/bench_supplies.inc
 .include $ROOT/tb/bench_held.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0 rg=0
 .param supply_start=1 supply_ramp=1u
 
 * 200 and 210 kHz, 0.5 Vpp differential each, through the driver's 1 kOhm

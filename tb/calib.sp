@@ -21,10 +21,10 @@ rinn inn_b vinn 1k
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre) v(cmp)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.crp) v(xdut.crn) v(vcm)
-tran 10n 112u 0 20n uic
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(range) v(xdut.crp) v(xdut.crn) v(vcm)
+tran 10n 118u 0 20n uic
 linearize
 wrdata calib.dat v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre)
-+ v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.crp) v(xdut.crn) v(vcm)
++ v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(range) v(xdut.crp) v(xdut.crn) v(vcm)
 .endc
 .end

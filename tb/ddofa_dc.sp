@@ -20,7 +20,7 @@ xdut vcm ina vcm r2p r2p ionp ibm vam 0 ddofa
 vamm vdda vam 0
 vbmm ibn1 ibm 0
 vionp ionp vcm 0
-xr2 r2p r2n vg vcm vdda 0 rpair_r2
+xr2 r2p r2n vg vg vcm vdda vdda 0 rpair_r2
 xdn vcm vcm vcm r2n r2n ionn ibn2 vdda 0 ddofa
 vionn ionn vcm 0
 cwr2p r2p 0 4f
@@ -44,7 +44,7 @@ r6 r6 vcm 281k
 vi6 i6 vcm 0
 
 * R2 trim device on its own gate source
-xrt tp tn vgt vcm vdda 0 rpair_r2
+xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01

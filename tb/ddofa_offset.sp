@@ -25,11 +25,11 @@ xstr istr vcm 0 sky130_fd_pr__res_high_po w=0.35 l=300
 xdut vcm ina vcm rr rr ion ibn1 vdda 0 ddofa
 vion ion vcm 0
 viop rr rrs 0
-xr2 rrs vcm vg vcm vdda 0 rpair_r2
+xr2 rrs vcm vg vg vcm vdda vdda 0 rpair_r2
 cwr rr 0 4f
 
 * R2 trim device on its own gate source
-xrt tp tn vgt vcm vdda 0 rpair_r2
+xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01

@@ -32,8 +32,8 @@ xd1n outn inn bpn r1n r1n bpn ibn3 vdda 0 ddofa
 xd2n vcm bpn vcm r2n r2n outn ibn4 vdda 0 ddofa
 
 * biquad passives, the 0.5 pF output loads and wire loads
-xr1 r1p r1n vg vcm vdda 0 rpair_r1
-xr2 r2p r2n vg vcm vdda 0 rpair_r2
+xr1 r1p r1n vg vg vcm 0 vdda 0 rpair_r1
+xr2 r2p r2n vg vg vcm 0 vdda 0 rpair_r2
 xc1p bpp 0 capc1
 xc1n bpn 0 capc1
 xc2p outp 0 capc2
@@ -50,7 +50,7 @@ xdrp vcm rinp vcm rrp4 rrp crp ibn5 vdda 0 ddofa
 vzr rrp4 rrp dc 0 ac 0
 izr 0 rrp4 dc 0 ac 0
 xdrn vcm rinn vcm rrn rrn crn ibn6 vdda 0 ddofa
-xrr rrp rrn vg vcm vdda 0 rpair_r2
+xrr rrp rrn vg vg vcm 0 vdda 0 rpair_r2
 xcrp crp 0 caprep
 xcrn crn 0 caprep
 
@@ -66,7 +66,7 @@ icm2 0 xd2p.cmd dc 0 ac 0
 icmr 0 xdrp.cmd dc 0 ac 0
 
 * R2 trim device on its own gate source, and a copy of the split resistor, both read at DC
-xrt tp tn vgt vcm vdda 0 rpair_r2
+xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01

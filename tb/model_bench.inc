@@ -9,7 +9,7 @@ vvg vgb 0 2.3
 rvg vgb vg 10k
 
 * R2 trim device on its own gate source
-xrt tp tn vgt vcm vdda 0 rpair_r2
+xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01

@@ -154,6 +154,8 @@ def fit_model(folder, temperature):
     for pair in ("1", "2"):
         for pin in ("p", "n"):
             sides[pair + pin] = model.triode_from_sweep(pairs[f"v(r{pair}{pin})"] - vcm, pairs[f"i(vm{pair}{pin})"])
+    tied = {pin: model.triode_from_sweep(pairs[f"v(s2{pin})"] - vcm, pairs[f"i(vs2{pin})"]).conductance
+            for pin in ("p", "n")}
     caps = load(folder, "model_passives_caps.dat")
     c1 = float(np.abs(caps["i(vc1)"][0])) / (2 * np.pi * caps["scale"][0].real)
     c2 = float(np.abs(caps["i(vc2)"][0])) / (2 * np.pi * caps["scale"][0].real)
@@ -224,8 +226,7 @@ def fit_model(folder, temperature):
         "r1_k3_per_v2": sides["1p"].current[3] / sides["1p"].conductance,
         "r2_k2_per_v": sides["2p"].current[2] / sides["2p"].conductance,
         "r2_k3_per_v2": sides["2p"].current[3] / sides["2p"].conductance,
-        "r2_balance_pct": 200 * (sides["2p"].conductance - sides["2n"].conductance)
-        / (sides["2p"].conductance + sides["2n"].conductance),
+        "r2_balance_pct": 200 * (tied["p"] - tied["n"]) / (tied["p"] + tied["n"]),
         "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
         "r1_node_ff": r1_capacitance * 1e15, "r2_node_ff": r2_capacitance * 1e15,
         "ddofa_gm_us": 1e6 / z0, "ddofa_pole_khz": z0 / z1 / (2 * np.pi) / 1e3,

@@ -12,7 +12,7 @@ xdut vcm pb vcm r ri ci ibn1 vdda 0 ddofa
 viop ri r 0
 vion ci c 0
 vo c 0 dc 1.0 ac 0 sin(1.0 0 10k)
-xr2 r vcm vg vcm vdda 0 rpair_r2
+xr2 r vcm vg vg vcm vdda vdda 0 rpair_r2
 
 .options reltol=1e-6 abstol=1e-14
 .control

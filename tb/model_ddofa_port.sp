@@ -14,7 +14,7 @@ xdut pa1 pa2 c r ri ci ibn1 vdda 0 ddofa
 viop ri r 0
 vion ci c 0
 vc c vcm 0
-xr1 r vcm vg vcm vdda 0 rpair_r1
+xr1 r vcm vg vg vcm vdda vdda 0 rpair_r1
 
 .options reltol=1e-6 abstol=1e-14
 .control

@@ -3,7 +3,7 @@
 .include $ROOT/cells/replica.spice
 .include $ROOT/cells/ovarc_analog.spice
 .include $ROOT/tb/bench_supplies.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0 rg=0
 .param supply_start=1 supply_ramp=1u
 
 * inputs held at vcm through the driver's 1 kOhm, noiseless so only the IP is counted

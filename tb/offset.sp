@@ -8,7 +8,7 @@
 * The reset code 10000 is held with no trim search, so each sample costs one operating point. The code
 * barely moves the offset, because the DDOFA input offsets dominate it and the DC gain is unity at every
 * code (tt sample 2 reads -136.7, -138.6 and -140.1 mV at codes 8, 16 and 24, schematic).
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0 rg=0
 .param supply_start=1 supply_ramp=1u
 
 * inputs held at vcm through the driver's 1 kOhm

@@ -17,6 +17,7 @@ from ovarc.measure import MeasurementError  # noqa: E402
 BOLTZMANN = 1.380649e-23
 SETTLE_AFTER_DONE = 20e-6
 SETTLE_AFTER_CODE = 50e-6
+CM_TOLERANCE = 1e-3
 THD50_WINDOW = 100e-6
 CODE_BITS = ("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 
@@ -66,28 +67,32 @@ def pass_codes(vectors, vddd):
     strobe_rise = crossings(time, vectors["v(strobe)"], level)
     strobe_fall = crossings(time, vectors["v(strobe)"], level, rising=False)
     window_end = crossings(time, vectors["v(integ)"], level, rising=False)
-    if strobe_fall.size < 10 or strobe_rise.size < 10 or window_end.size < 10:
-        raise MeasurementError(f"{strobe_fall.size} compare cycles in the record, two passes need 10")
+    # the range decision's compare comes first, then five a pass
+    if strobe_fall.size < 11 or strobe_rise.size < 11 or window_end.size < 11:
+        raise MeasurementError(f"{strobe_fall.size} compare cycles in the record, the range decision and two "
+                               "passes need 11")
     replica = vectors["v(xdut.crp)"] - vectors["v(xdut.crn)"]
     codes = []
-    for last in (4, 9):
+    for last in (5, 10):
         before = strobe_fall[last] - 50e-9
         code = sum(int(sample(time, vectors[name], before) > level) << (4 - k) for k, name in enumerate(CODE_BITS))
         decision = sample(time, vectors["v(cmp)"], before) > level
         chop = sample(time, vectors["v(chop)"], before) > level
         codes.append((code & ~1) | int(decision != chop))
     lsb_replica = [(1e3 * sample(time, replica, window_end[k] + 5e-9), 1e3 * sample(time, replica, strobe_rise[k] + 5e-9))
-                   for k in (4, 9)]
+                   for k in (5, 10)]
     return codes, lsb_replica
 
 
 def final_code(vectors, at, vddd):
-    """Code and half held after done."""
-    if "v(half)" not in vectors:
-        raise MeasurementError("the record has no v(half)")
+    """Code, half and range held after done."""
+    for name in ("v(half)", "v(range)"):
+        if name not in vectors:
+            raise MeasurementError(f"the record has no {name}")
     time = vectors["time"]
     code = sum(int(sample(time, vectors[name], at) > vddd / 2) << (4 - k) for k, name in enumerate(CODE_BITS))
-    return code, int(sample(time, vectors["v(half)"], at) > vddd / 2)
+    return (code, int(sample(time, vectors["v(half)"], at) > vddd / 2),
+            int(sample(time, vectors["v(range)"], at) > vddd / 2))
 
 
 def load_record(name):
@@ -110,7 +115,7 @@ def calib():
     vectors = load_record("calib.dat")
     release, done, cycles, vddd = logic_timing(vectors)
     (code1, code2), ((end1, strobe1), (end2, strobe2)) = pass_codes(vectors, vddd)
-    code, half = final_code(vectors, done + 1e-6, vddd)
+    code, half, setting = final_code(vectors, done + 1e-6, vddd)
 
     duration = 20e-6
     stop = done + SETTLE_AFTER_DONE + duration
@@ -121,7 +126,7 @@ def calib():
                              window["v(voutp)"] - window["v(voutn)"], (50e3, 150e3), duration)
     common = (window["v(voutp)"] + window["v(voutn)"]) / 2 - window["v(vcm)"]
     shift, drift = measure.mean_and_drift(window["time"], common, 150e3, 3)
-    show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "cycles": cycles, "code": code, "half": half,
+    show({"f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "cycles": cycles, "code": code, "half": half, "range": setting,
           "out_cm_shift_mv": f"{shift * 1e3:.3f}", "out_cm_drift_mv": f"{drift * 1e3:.3f}",
           "code_pass1": code1, "code_pass2": code2,
           "replica_window_end_mv_pass1": f"{end1:.3f}", "replica_strobe_mv_pass1": f"{strobe1:.3f}",
@@ -137,30 +142,30 @@ def logged_value(folder, name):
 
 
 def trim_result(folder):
-    """Code and half that the deck's replica trim search found and applied, from its log."""
+    """Code, half and range that the deck's replica trim search found and applied, from its log."""
     log = (folder / "run.log").read_text()
     found = []
-    for name in ("trim_code", "trim_half"):
+    for name in ("trim_code", "trim_half", "trim_range"):
         values = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
         if len(values) != 1:
             raise MeasurementError(f"run.log has {len(values)} lines '{name} = number', one expected")
         found.append(float(values[0]))
-    code, half = found
-    if not (code in range(32) and half in (0, 1)):
-        raise MeasurementError(f"trim search result code {code:g}, half {half:g} is out of range")
-    return int(code), int(half)
+    code, half, setting = found
+    if not (code in range(32) and half in (0, 1) and setting in (0, 1)):
+        raise MeasurementError(f"trim search result code {code:g}, half {half:g}, range {setting:g} is out of range")
+    return int(code), int(half), int(setting)
 
 
 def thd():
     vectors = load_record("thd.dat")
-    code, half = trim_result(run_dir())
+    code, half, setting = trim_result(run_dir())
     periods = 2
     start = vectors["time"][-1] - periods / 10e3
     if start < SETTLE_AFTER_CODE * (1 - 1e-6):
         raise MeasurementError(f"analysis starts {start * 1e6:.1f} us after the code is applied, it needs "
                                f"{SETTLE_AFTER_CODE * 1e6:.0f} us of settling")
     value = measure.thd_dbc(vectors["time"], vectors["v(voutp)"] - vectors["v(voutn)"], 10e3, periods)
-    show({"thd_dbc": f"{value:.3f}", "code": code, "half": half})
+    show({"thd_dbc": f"{value:.3f}", "code": code, "half": half, "range": setting})
 
 
 def thd50():
@@ -181,8 +186,8 @@ def thd50():
     shift, drift = measure.mean_and_drift(time, common, frequency, periods)
     bandpass = (vectors["v(xdut.xfilt.bpp)"] + vectors["v(xdut.xfilt.bpn)"]) / 2 - vectors["v(vcm)"]
     bandpass_shift, _ = measure.mean_and_drift(time, bandpass, frequency, periods)
-    code, half = trim_result(run_dir())
-    show({"thd_dbc": f"{value:.3f}", "tone_khz": f"{frequency / 1e3:g}", "code": code, "half": half,
+    code, half, setting = trim_result(run_dir())
+    show({"thd_dbc": f"{value:.3f}", "tone_khz": f"{frequency / 1e3:g}", "code": code, "half": half, "range": setting,
           "out_cm_shift_mv": f"{shift * 1e3:.3f}", "out_cm_drift_mv": f"{drift * 1e3:.3f}",
           "bp_cm_shift_mv": f"{bandpass_shift * 1e3:.3f}"})
 
@@ -202,11 +207,11 @@ def typ():
     inside = window["time"] >= stop - duration
     supply = -(window["i(vsa)"] + window["i(vsd)"])
     idd = float(np.trapezoid(supply[inside], window["time"][inside]) / duration)
-    code, half = final_code(vectors, done + 1e-6, vddd)
+    code, half, setting = final_code(vectors, done + 1e-6, vddd)
     show({"gain_db": f"{gain:.4f}", "idd_ma": f"{idd * 1e3:.4f}",
           "idda_ma": f"{-float(np.mean(window['i(vsa)'][inside])) * 1e3:.4f}",
           "iddd_ma": f"{-float(np.mean(window['i(vsd)'][inside])) * 1e3:.4f}",
-          "f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "code": code, "half": half})
+          "f0_khz": f"{f0 / 1e3:.4f}", "q": f"{q:.5f}", "code": code, "half": half, "range": setting})
 
 
 def startup():
@@ -274,15 +279,15 @@ def ac_definitions():
     quadrature, q = measure.ac_f0_and_q(frequency, response)
     fit, fit_q = measure.ac_f0_and_q_fit(frequency, response, (50e3, 150e3))
     corner = measure.ac_minus_3db(frequency, response)
-    code, half = trim_result(run_dir())
+    code, half, setting = trim_result(run_dir())
     show({"f0_khz": f"{quadrature / 1e3:.4f}", "q": f"{q:.5f}", "f0_fit_khz": f"{fit / 1e3:.4f}",
           "q_fit": f"{fit_q:.5f}", "f0_3db_khz": f"{corner / 1e3:.4f}",
-          "f0_split_pct": f"{100 * (fit - quadrature) / quadrature:.3f}", "code": code, "half": half})
+          "f0_split_pct": f"{100 * (fit - quadrature) / quadrature:.3f}", "code": code, "half": half, "range": setting})
 
 
 def blocker():
     vectors = load_record("blocker.dat")
-    code, half = trim_result(run_dir())
+    code, half, setting = trim_result(run_dir())
     duration = 100e-6
     if vectors["time"][-1] - duration < SETTLE_AFTER_CODE * (1 - 1e-6):
         raise MeasurementError(f"record ends at {vectors['time'][-1] * 1e6:.1f} us, the window needs "
@@ -293,14 +298,43 @@ def blocker():
     if abs(20 * math.log10(tones[1] / tones[0])) > 1.0:
         raise MeasurementError(f"input tones of {tones[0]:.4f} and {tones[1]:.4f} V differ by more than 1 dB")
     product = measure.tone_level_db(vectors["time"], response, 190e3, duration, tones[0])
-    show({"product_dbc": f"{product:.3f}", "code": code, "half": half,
+    show({"product_dbc": f"{product:.3f}", "code": code, "half": half, "range": setting,
           "tone_input_mv": f"{tones[0] * 1e3:.3f}"})
+
+
+def cm_recovery():
+    vectors = load_record("cm_recovery.dat")
+    time = vectors["time"]
+    vdda = float(vectors["v(vdda)"][-1])
+    release = crossings(time, vectors["v(xdut.holda)"], vdda / 2, rising=False)
+    if release.size == 0:
+        raise MeasurementError("the hold is never released in the record")
+    source = np.abs(vectors["v(vinp)"] - vectors["v(vinn)"])
+    running = time[source > 0.01]
+    if running.size == 0 or running[0] < release[0]:
+        raise MeasurementError("no burst after the hold is released")
+    burst_start, burst_stop = running[0], running[-1]
+    figures = {"release_us": f"{release[0] * 1e6:.2f}"}
+    for name, plus, minus in (("out", "v(voutp)", "v(voutn)"), ("bp", "v(xdut.xfilt.bpp)", "v(xdut.xfilt.bpn)")):
+        common = (vectors[plus] + vectors[minus]) / 2 - vectors["v(vcm)"]
+        before = time < burst_start
+        after = time >= burst_stop
+        held = float(np.interp(release[0], time, common))
+        settled = float(np.mean(common[before & (time >= burst_start - 10e-6)]))
+        figures[f"{name}_cm_step_mv"] = f"{(settled - held) * 1e3:.3f}"
+        figures[f"{name}_cm_release_settle_us"] = \
+            f"{measure.settle_time(time[before], common[before], release[0], CM_TOLERANCE) * 1e6:.2f}"
+        burst = (time >= burst_start) & (time <= burst_stop)
+        figures[f"{name}_cm_burst_peak_mv"] = f"{np.max(np.abs(common[burst] - settled)) * 1e3:.3f}"
+        figures[f"{name}_cm_burst_settle_us"] = \
+            f"{measure.settle_time(time[after], common[after], burst_stop, CM_TOLERANCE) * 1e6:.2f}"
+    show(figures)
 
 
 BENCHES = {"calib": calib, "thd": thd, "thd50": thd50, "typ": typ, "startup": startup, "noise": noise, "ac": ac, "spread": ac}
 
 # the whole-filter benches without the SAR
-BENCHES.update({"ac": ac_definitions, "blocker": blocker})
+BENCHES.update({"ac": ac_definitions, "blocker": blocker, "cm_recovery": cm_recovery})
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -41,11 +41,11 @@ rinn inn_b vinn 1k
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre) v(cmp)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.crp) v(xdut.crn) v(vdda) v(ready)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(range) v(xdut.crp) v(xdut.crn) v(vdda) v(ready)
 run
 linearize
 wrdata calib.dat v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(chop) v(strobe) v(integ) v(pre)
-+ v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.crp) v(xdut.crn) v(vdda) v(ready)
++ v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(range) v(xdut.crp) v(xdut.crn) v(vdda) v(ready)
 meas tran ready_at when v(ready)=0.9 rise=1
 meas tran vdda_at_ready find v(vdda) at=ready_at
 .endc

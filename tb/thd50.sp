@@ -4,7 +4,7 @@
 .include $ROOT/cells/ovarc_analog.spice
 .include $ROOT/tb/bench_supplies.inc
 .include $ROOT/tb/bench_held.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hf=0 rg=0
 .param supply_start=1 supply_ramp=1u
 
 * 50 kHz through the driver's 1 kOhm, amplitude per side (0.25 V is 1 Vpp differential); the datasheet
@@ -35,5 +35,11 @@ let tstep = min(100e-9, 1 / (200 * tone_hz))
 save v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
 tran $&tstep $&tstop 0 $&tstep
 wrdata thd50.dat v(voutp) v(voutn) v(vcm) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
+
+* overdrive of the main units beside the midpoint at the end of the run, R2 pair and replica
+let ov_r2 = @m.xdut.xfilt.xr2.xpa3.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xdut.xfilt.xr2.xpa3.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let ov_rep = @m.xdut.xrep.xrr.xpa3.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xdut.xrep.xrr.xpa3.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let overdrive = min(ov_r2, ov_rep)
+echo "overdrive_v = $&overdrive"
 .endc
 .end

@@ -1,7 +1,7 @@
 * Half step of the tuning string against one code step, read on a lone R2 triode unit at vg
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice @PROCESS@
 .include ../../cells/tune.spice
-.param vdd=@VDD@ b0=0 b1=0 b2=0 b3=0 b4=0 hf=0
+.param vdd=@VDD@ b0=0 b1=0 b2=0 b3=0 b4=0 hf=0 rg=1
 .temp @TEMP@
 
 * supply, vcm through the bench's 50 Ohm, string current as the bias block gives it
@@ -23,12 +23,14 @@ vb4 b4 0 {b4*vdd}
 vb4b b4b 0 {(1-b4)*vdd}
 vh half 0 {hf*vdd}
 vhb halfb 0 {(1-hf)*vdd}
+vr range 0 {rg*vdd}
+vrb rangeb 0 {(1-rg)*vdd}
 
-xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b half halfb istr vg vcm vdda 0 tune
+xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b half halfb range rangeb istr vg vgr vcm vdda 0 tune
 
-* R2 unit at 10 mV, body and source on vcm
+* triode unit at 10 mV, body and source on vcm
 vt tdrain vcm 10m
-xtest tdrain vg vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xtest tdrain vg vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 .control
 set num_threads=1

@@ -23,10 +23,10 @@ rinn inn_c vinn 1k
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(half) i(vsa) i(vsd)
++ v(half) v(range) i(vsa) i(vsd)
 tran 10n 200u 0 20n uic
 linearize
 wrdata typ.dat v(vinp) v(vinn) v(voutp) v(voutn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1)
-+ v(code0) v(half) i(vsa) i(vsd)
++ v(code0) v(half) v(range) i(vsa) i(vsd)
 .endc
 .end

@@ -13,19 +13,78 @@ The picture is generated from the GDS by `layout/plot.py` (`make doc/core_layout
 
 ## rpair_r1
 
-The four R2 units run as horizontal strips, all with their channel in the same direction and vcm on the left,
-in the order xa1, xb1, xb2, xa2 from the bottom, so both halves share one centroid. A dummy strip with gate,
-source and drain on vcm sits above and below. The strips sit in one isolated p-well, tied to vcm by its own tap
-ring, inside the deep n-well, whose n-well ring and tap go to vdda. A substrate ring on vss surrounds it. vg, p
-and n leave on met2 to the top and bottom edges.
+The pair is one channel from p to n through the floating midpoint mid. Each side has two main stacks of three
+units with their gates on vg and two range stacks of four units on vgr, all units of one size (W 1 L 10 at
+present). Each stack is drawn as one row of fingers in a single diffusion, so the inner
+nodes of a stack (pa1, pa2 and so on) are shared diffusion between neighbouring gates and need no strap. Every row
+has its pin (p or n) on the left and mid on the right, so every channel runs along x and the p and n stacks are
+drawn alike. The rows are right-aligned: a three-unit row sits under the right three fingers of a four-unit row,
+so the gates of all rows line up and mid is one column.
 
-The schematic no longer carries the well capacitors or the wire loads. Magic extracts them from the drawn wells at 0.12 fF/um2,
-which gives less than the old estimates:
+The eight rows are stacked between two dummy rows, from the bottom:
 
-| Junction | Estimate (removed) | Extracted |
+| Row | Stack | Side | Part |
+|---|---|---|---|
+| 1 | xpa1 to xpa3 | p | main (vg) |
+| 2 | xnc1 to xnc4 | n | range (vgr) |
+| 3 | xna1 to xna3 | n | main |
+| 4 | xpc1 to xpc4 | p | range |
+| 5 | xpd1 to xpd4 | p | range |
+| 6 | xnb1 to xnb3 | n | main |
+| 7 | xnd1 to xnd4 | n | range |
+| 8 | xpb1 to xpb3 | p | main |
+
+Rows 5 to 8 repeat rows 1 to 4 mirrored about the middle of the array, so each of the four groups (p main, p
+range, n main, n range) has one stack at the same distance above the middle as its other stack is below it. The
+p and n sides therefore share one centroid at the middle of the array, and so do the main and range parts, which
+alternate from row to row except at the centre, where the two p range rows meet. Across the rows the two sides
+use the same finger positions, because every row is aligned on mid. A linear gradient in either direction shifts
+both sides alike, which is what the pair's balance needs.
+
+The dummy rows at the top and bottom have four fingers, with gate, source and drain tied in li and taken in met1
+to the p-well ring (vcm). The hold switch xhold sits right of the mid column, level with the middle of the array,
+inside the same p-well, so its body is vcm, and its source runs to the p-well ring in met1. The triode units, the
+dummies and the hold switch share one isolated p-well, tied to vcm by its own tap ring, inside the deep n-well,
+whose n-well ring and tap go to vdda.
+
+The pin columns leave to the left on met1 stubs to two met2 lines, p and n, which run up to the top edge side by
+side, so that both pins see nearly the same wiring. mid is a met1 bar over the right column of every row, with a
+stub to the hold switch. The gates of a row are joined by an li head above its fingers, with one pad over the
+fingers that every row has, and vg and vgr are met2 lines 1 um apart from the lowest row to the top edge.
+
+The six Rc segments (xcp1 to xcp3 and xcn1 to xcn3) lie on the substrate below the well. Each segment is drawn as
+equal straight pieces side by side, joined in li at alternate ends. The script chooses the number of pieces so
+that the two chains fill the width of the well with an even number of pieces a chain, which puts both chain ends
+at the top. At 262 um a segment this gives ten pieces of 26.2 um. The p chain lies left of the middle with
+its p end next to the middle and its vcm end outside, and the n chain is its mirror image. p and n reach their
+chain ends on met2 tracks under the well. The vcm ends run up on met2 across the n-well ring to the lower corners
+of the p-well ring. A substrate ring on vss surrounds the well and the resistors.
+
+Note that every piece has its own two contact heads, 590 Ohm each in the kit's model, so a segment of ten pieces
+extracts at 303 kOhm against 292.6 kOhm in the schematic (3.6 % more). LVS merges the pieces and compares the
+summed length. The trim absorbs the difference, because its target is the resistance of a half with Rc included.
+
+| Pin | Layer | Place |
 |---|---|---|
-| isolated p-well to deep n-well (vcm to vdda) | 50 fF | 42.3 fF |
-| deep n-well to substrate (vdda to vss) | 70 fF | 55.9 fF |
+| p, n, vg, vgr, hold | met2 | top edge |
+| vcm | met1 | p-well ring, left side |
+| vdda | met1 | n-well ring, left side |
+| vss | met1 | substrate ring, left side |
+
+The schematic carries no well or wire capacitors. Magic extracts them from the drawing:
+
+| Capacitance | Extracted |
+|---|---|
+| isolated p-well to deep n-well (vcm to vdda) | 158.7 fF |
+| deep n-well to substrate (vdda to vss) | 183.4 fF |
+| p, all wiring | 9.6 fF |
+| n, all wiring | 10.2 fF |
+| p to n, included in both | 3.2 fF |
+| mid | 2.8 fF |
+| vg, heads and line | 37.9 fF |
+| vgr, heads and line | 45.0 fF |
+| hold | 1.7 fF |
+| whole cell | 463.3 fF |
 
 ## ddofa
 
@@ -53,26 +112,27 @@ read up to about 2 % above the schematic (xrpbc, ten segments). LVS merges the s
 
 ## Results
 
-From `signoff run signoff/core.toml` (extracted layout unless marked):
+From `signoff run signoff/core.toml` (extracted layout unless marked), run on two cores:
 
 | Check | rpair_r1 | ddofa |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
-| LVS | 4 devices, 6 ports match | 71 devices, 9 ports match |
-| Area | 530 um2 | 26,586 um2 |
-| Extracted wiring capacitance | 114.5 fF | 1556 fF |
+| LVS | 35 devices, 8 ports match | 78 devices, 9 ports match |
+| Area | 3530 um2 (54.8 by 64.4 um) | 27,926 um2 |
+| Extracted wiring capacitance | 463.3 fF | 1696 fF |
 
-The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair
-trimmed to 141 kOhm on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for
-the specification's 55 deg.
+The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair with
+the range part on (vgr on vg) and the hold released, trimmed to 141 kOhm a half (channel and Rc together) on a
+second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for the specification's 55 deg.
+The schematic column comes from `signoff sim signoff/core.toml core --schematic`.
 
-| Corner | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
-|---|---|---|---|---|
-| tt | 101.4 deg | 103.1 deg | 1.56 MHz | -0.43 mV |
-| ss_cold | 107.4 deg | 108.5 deg | 1.53 MHz | -0.69 mV |
-| ff_cold | 100.5 deg | 102.5 deg | 2.16 MHz | -0.51 mV |
+| Corner | Trimmed vg, extracted | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
+|---|---|---|---|---|---|
+| tt | 2.299 V | 87.8 deg | 91.0 deg | 2.02 MHz | -0.45 mV |
+| ss_cold | 2.283 V | 96.2 deg | 99.0 deg | 2.16 MHz | -0.66 mV |
+| ff_cold | 2.182 V | 83.5 deg | 86.8 deg | 2.45 MHz | -0.54 mV |
 
-The margin is above 90 deg because the loop sees R1 in series with C1, whose zero adds phase near the crossing.
-Note that the loop is sensitive to the wiring on a and b (41 and 42 fF extracted) and on sa and sb (61 and
-63 fF, the pair wells included). The bands are ordered so that the folding sinks, the cascodes and the input
-pairs sit next to each other, which keeps those nets short.
+The margin is high because the loop sees R1 in series with C1, whose zero adds phase near the crossing. Note that
+the loop is sensitive to the wiring on a and b (45 and 47 fF extracted) and on sa and sb (63 and 64 fF, the pair
+wells included). The bands are ordered so that the folding sinks, the cascodes and the input pairs sit next to
+each other, which keeps those nets short.
