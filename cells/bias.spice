@@ -1,5 +1,5 @@
 * Bias block: iref mirrors to the DDOFAs, the supply detector and the tuning string
-.subckt bias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda vss
+.subckt bias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda vss
 
 * iref input diode
 xn0 iref iref sn0 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 ; 10 uA, 0.5 uA/um
@@ -32,6 +32,15 @@ xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=150 ; as xrpm
 * istr mirror, no degeneration and 0.1 V saturation for the top of the tuning string
 xps pstr pstr vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81 ; 5 uA diode, 0.125 uA/um
 xpst istr pstr vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81 ; 5 uA, saturated down to about 0.15 V
+
+* gate lines of the common-mode servos: 1 uA off iref into a PMOS diode, and its copy into an NMOS diode
+* The servos copy both undegenerated, like the diodes, so their ratios rest on W/L alone; their 21 nA tails would
+* need 15 MOhm of degeneration.
+xnsv psv iref snsv vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 ; 1 uA, a tenth of xn0
+xrnsv snsv vss vss sky130_fd_pr__res_high_po w=0.35 l=300 ; as xrn0
+xpsv psv psv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 ; 1 uA diode
+xpsn nsv psv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 ; 1 uA copy
+xnsn nsv nsv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 ; 1 uA diode
 
 * wire-load estimates
 cwref iref vss 5f

@@ -3,10 +3,10 @@
 + code0 code1 code2 code3 code4 half range pre integ strobe chop cmp ready vdda vddd vss
 
 * bias
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda vss bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda vss bias
 
 * filter
-xfilt vinp vinn voutp voutn vg vgr vcm holda ibn1 ibn2 ibn3 ibn4 vdda vss biquad
+xfilt vinp vinn voutp voutn vg vgr vcm holda ibn1 ibn2 ibn3 ibn4 psv nsv vdda vss biquad
 
 * gate voltage
 xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b hup hupb rga rgb istr vg vgr vcm vdda vss tune

@@ -38,7 +38,7 @@ xpn2 pn preb crn vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.
 * integrator halves, connected as the filter's integrator 2
 xdp vcm rinp vcm rrp rrp crp ibn5 vdda vss ddofa
 xdn vcm rinn vcm rrn rrn crn ibn6 vdda vss ddofa
-xrr rrp rrn vg vgr vcm hold vdda vss rpair_r2
+xrr rrp rrn mr vg vgr vcm vcm hold vdda vss rpair_r2
 xcp crp vss caprep
 xcn crn vss caprep
 

@@ -395,12 +395,12 @@ def rpair_r1(devices):
     sheet.box("met1", hold_vcm[0], level - 0.16, ptap[2] - 0.1, level + 0.16)
 
     # Rc below the well: each pin's chain as pieces of equal length side by side, the p chain left of the middle
-    # and the n chain its mirror image, pin ends next to each other in the middle and vcm ends outside
+    # and the n chain its mirror image, pin ends next to each other in the middle and cmr ends outside
     resistors = {name: (nodes, model, values) for name, (nodes, model, values) in devices.items() if "res_high_po" in model}
     ends = {name: (nodes[0], nodes[1]) for name, (nodes, _, _) in resistors.items()}
-    rc = {side: chains(ends, side, "vcm") for side in ("p", "n")}
+    rc = {side: chains(ends, side, "cmr") for side in ("p", "n")}
     if any(len(found) != 1 for found in rc.values()):
-        sys.exit("rpair_r1: one Rc chain from each pin to vcm expected")
+        sys.exit("rpair_r1: one Rc chain from each pin to cmr expected")
     segments = {side: [resistors[name][2]["l"] for name in found[0][0]] for side, found in rc.items()}
     if len(set(segments["p"] + segments["n"])) != 1:
         sys.exit(f"rpair_r1: the Rc segments must match, found {segments}")
@@ -417,8 +417,7 @@ def rpair_r1(devices):
     axis = snap(centre(outer_well)[0])
     left = snap(axis - (2 * pieces * pitch - RESISTOR_GAP) / 2)
     tracks = {"p": outer_well[1] - 0.6, "n": outer_well[1] - 1.8}
-    jog = outer_well[1] - 2.5
-    top = jog - 0.6
+    top = outer_well[1] - 3.1
     base = top - piece - 2 * 2.08
     pads = {}
     for side, direction in (("p", 1), ("n", -1)):
@@ -430,7 +429,7 @@ def rpair_r1(devices):
             one, other = heads[index][index % 2], heads[index + 1][index % 2]
             sheet.box("li", min(one[0], other[0]), one[1], max(one[2], other[2]), one[3])
         pads[side] = resistor_pad(sheet, heads[-1][1])
-        pads[side + "vcm"] = resistor_pad(sheet, heads[0][1])
+        pads[side + "cmr"] = resistor_pad(sheet, heads[0][1])
     block = (left, base, left + 2 * pieces * pitch - RESISTOR_GAP, top + 0.1)
     sheet.box("rpm", *grown(block, 0.2))
     sheet.box("psdm", *grown(block, 0.11))
@@ -450,15 +449,16 @@ def rpair_r1(devices):
         sheet.via((x - 0.16, level - 0.16, x + 0.16, level + 0.16), "met1", "met2")
         sheet.box("met1", pad[0], pad[1], pad[2], level)
 
-    # vcm ends up to the p-well ring's lower corners, across the n-well ring on met2
-    for pad, x in ((pads["pvcm"], ptap[0] + 0.17), (pads["nvcm"], ptap[2] - 0.17)):
-        ring = ptap[1] + 0.17
-        sheet.via((x - 0.16, ring - 0.16, x + 0.16, ring + 0.16), "met1", "met2")
-        sheet.box("met2", x - 0.15, jog - 0.15, x + 0.15, ring)
-        sheet.via((x - 0.16, jog - 0.16, x + 0.16, jog + 0.16), "met1", "met2")
-        pad_x = centre(pad)[0]
-        sheet.box("met1", min(x, pad_x) - 0.16, jog - 0.16, max(x, pad_x) + 0.16, jog + 0.16)
-        sheet.box("met1", pad[0], pad[1], pad[2], jog)
+    # cmr ends joined round the resistors on met1 and out through the bottom edge at the middle. A run above
+    # the resistors would lie along the n track and not the p track, and load the two pins unequally.
+    run = base - 0.6
+    for pad, x in ((pads["pcmr"], block[0] - 0.6), (pads["ncmr"], block[2] + 0.6)):
+        level = centre(pad)[1]
+        sheet.wire("met1", [centre(pad), (x, level), (x, run)], 0.3)
+    sheet.wire("met1", [(block[0] - 0.6, run), (block[2] + 0.6, run)], 0.3)
+    sheet.via((axis - 0.16, run - 0.16, axis + 0.16, run + 0.16), "met1", "met2")
+    sheet.box("met2", axis - 0.15, edge[1], axis + 0.15, run)
+    sheet.label("met2", "cmr", axis, edge[1] + 0.2)
 
     # met2 lines to the top edge
     for side in ("p", "n"):
@@ -466,7 +466,10 @@ def rpair_r1(devices):
     for x in gate_x.values():
         sheet.box("met2", x - 0.15, lowest_head - 0.16, x + 0.15, edge[3])
     sheet.box("met2", hold_x - 0.15, hold_head - 0.16, hold_x + 0.15, edge[3])
-    for net, x in list(lines.items()) + list(gate_x.items()) + [("hold", hold_x)]:
+    mid_x, mid_y = centre(stacked[-1].columns[-1].area)
+    sheet.via((mid_x - 0.16, mid_y - 0.16, mid_x + 0.16, mid_y + 0.16), "met1", "met2")
+    sheet.box("met2", mid_x - 0.15, mid_y, mid_x + 0.15, edge[3])
+    for net, x in list(lines.items()) + list(gate_x.items()) + [("hold", hold_x), (mid, mid_x)]:
         sheet.label("met2", net, x, edge[3] - 0.2)
     return sheet.cell
 

@@ -32,9 +32,9 @@ source $ROOT/tb/trim_search.ngs
 alterparam supply_start = 0
 reset
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(vdda) v(xdut.holda) v(xdut.readya) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
-+ v(xdut.xfilt.xr1.mid) v(xdut.xfilt.xr2.mid)
++ v(xdut.xfilt.m1) v(xdut.xfilt.m2)
 tran 50n 400u 0 100n uic
 wrdata cm_recovery.dat v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(vdda) v(xdut.holda) v(xdut.readya) v(xdut.xfilt.bpp)
-+ v(xdut.xfilt.bpn) v(xdut.xfilt.xr1.mid) v(xdut.xfilt.xr2.mid)
++ v(xdut.xfilt.bpn) v(xdut.xfilt.m1) v(xdut.xfilt.m2)
 .endc
 .end

@@ -24,7 +24,7 @@ xdut lp inp bp3 r1p4 r1p bp ibn vdda 0 ddofa
 vz1a r1p4 r1p dc 0 ac 0
 vz1b bp3 bp dc 0 ac 0
 * R1 pair with its range part on vg and the hold released
-xr1 r1p r1n vg vg vcm 0 vdda 0 rpair_r1
+xr1 r1p r1n xr1_mid vg vg vcm vcm 0 vdda 0 rpair_r1
 * C1 as the four MIM units of capc1
 xc1a bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1b bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
@@ -32,7 +32,7 @@ xc1c bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1d bp 0 sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 
 * R1 trim device on its own gate source, read at DC, set up as the loop's pair
-xrt tp tn vgt vgt vcm 0 vdda 0 rpair_r1
+xrt tp tn xrt_mid vgt vgt vcm vcm 0 vdda 0 rpair_r1
 vvgt vgt 0 2.3
 vtp tp vcm 0.01
 vtn tn vcm -0.01

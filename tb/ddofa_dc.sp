@@ -11,7 +11,7 @@ vinsrc ins 0 dc 1.0 ac 1 pwl(0 1.0 40u 1.0 50u 0.7 450u 1.3)
 rina ins ina 1k
 
 * bias block with stand-ins for the detector diode and the top of the tuning string
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda 0 bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda 0 bias
 xdet ibdet ibdet 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xstr istr vcm 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
@@ -20,7 +20,7 @@ xdut vcm ina vcm r2p r2p ionp ibm vam 0 ddofa
 vamm vdda vam 0
 vbmm ibn1 ibm 0
 vionp ionp vcm 0
-xr2 r2p r2n vg vg vcm vdda vdda 0 rpair_r2
+xr2 r2p r2n xr2_mid vg vg vcm vcm vdda vdda 0 rpair_r2
 xdn vcm vcm vcm r2n r2n ionn ibn2 vdda 0 ddofa
 vionn ionn vcm 0
 cwr2p r2p 0 4f
@@ -44,7 +44,7 @@ r6 r6 vcm 281k
 vi6 i6 vcm 0
 
 * R2 trim device on its own gate source
-xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
+xrt tp tn xrt_mid vgt vgt vcm vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01

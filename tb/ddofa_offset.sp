@@ -11,7 +11,7 @@ vinsrc ins 0 1.0
 rina ins ina 1k
 
 * bias block; the other DDOFA feeds, the detector and the string top end on kit diodes
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda 0 bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda 0 bias
 xl2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65
 xl3 ibn3 ibn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65
 xl4 ibn4 ibn4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65
@@ -25,11 +25,11 @@ xstr istr vcm 0 sky130_fd_pr__res_high_po w=0.35 l=300
 xdut vcm ina vcm rr rr ion ibn1 vdda 0 ddofa
 vion ion vcm 0
 viop rr rrs 0
-xr2 rrs vcm vg vg vcm vdda vdda 0 rpair_r2
+xr2 rrs vcm xr2_mid vg vg vcm vcm vdda vdda 0 rpair_r2
 cwr rr 0 4f
 
 * R2 trim device on its own gate source
-xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
+xrt tp tn xrt_mid vgt vgt vcm vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01

@@ -15,7 +15,7 @@ rrinp rsrc rinp 5k
 rrinn rsrc rinn 5k
 
 * bias block with stand-ins for the detector diode and the top of the tuning string
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda 0 bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda 0 bias
 xdet ibdet ibdet 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xstr istr vcm 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
@@ -32,8 +32,20 @@ xd1n outn inn bpn r1n r1n bpn ibn3 vdda 0 ddofa
 xd2n vcm bpn vcm r2n r2n outn ibn4 vdda 0 ddofa
 
 * biquad passives, the 0.5 pF output loads and wire loads
-xr1 r1p r1n vg vg vcm 0 vdda 0 rpair_r1
-xr2 r2p r2n vg vg vcm 0 vdda 0 rpair_r2
+xr1 r1p r1n m1 vg vg vcm cr1 hold vdda 0 rpair_r1
+xr2 r2p r2n m2 vg vg vcm cr2 hold vdda 0 rpair_r2
+
+* common-mode servos, probes between each servo's follower and its Rc ends
+* Every operating point here comes from a 60 us transient, and the servos' integrators slew at 21 nA into 8 pF,
+* so a hold that falls about 20 us into it presets them, as the hold block does in the IP
+chold vdda hold 2p
+rhold hold 0 10meg
+xs1 m1 vcm cs1 hold psv nsv vdda 0 cmservo
+vzs1 cs1 cr1 dc 0 ac 0
+izs1 0 cs1 dc 0 ac 0
+xs2 m2 vcm cs2 hold psv nsv vdda 0 cmservo
+vzs2 cs2 cr2 dc 0 ac 0
+izs2 0 cs2 dc 0 ac 0
 xc1p bpp 0 capc1
 xc1n bpn 0 capc1
 xc2p outp 0 capc2
@@ -50,7 +62,7 @@ xdrp vcm rinp vcm rrp4 rrp crp ibn5 vdda 0 ddofa
 vzr rrp4 rrp dc 0 ac 0
 izr 0 rrp4 dc 0 ac 0
 xdrn vcm rinn vcm rrn rrn crn ibn6 vdda 0 ddofa
-xrr rrp rrn vg vg vcm 0 vdda 0 rpair_r2
+xrr rrp rrn xrr_mid vg vg vcm vcm 0 vdda 0 rpair_r2
 xcrp crp 0 caprep
 xcrn crn 0 caprep
 
@@ -66,7 +78,7 @@ icm2 0 xd2p.cmd dc 0 ac 0
 icmr 0 xdrp.cmd dc 0 ac 0
 
 * R2 trim device on its own gate source, and a copy of the split resistor, both read at DC
-xrt tp tn vgt vgt vcm vdda vdda 0 rpair_r2
+xrt tp tn xrt_mid vgt vgt vcm vcm vdda vdda 0 rpair_r2
 vvgt vgtb 0 pwl(0 1.8 60u 1.8 84u 3.0)
 rvgt vgtb vgt 10k
 vtp tp vcm 0.01
@@ -201,11 +213,55 @@ if pmcr > 180
 end
 set pmcr_s = "$&pmcr"
 
+alter @icmr[acmag] = 0
+
+* common-mode servos, double injection at cmr; their loops cross in the low kHz
+alter @vzs1[acmag] = 1
+ac dec 40 10 10meg
+let tv = -v(cr1)/v(cs1)
+alter @vzs1[acmag] = 0
+alter @izs1[acmag] = 1
+ac dec 40 10 10meg
+let ti = i(vzs1)/(1 - i(vzs1))
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fs1 when tdb=0 fall=last
+set fs1_s = "$&fs1"
+meas ac phs1 find tph at=fs1
+let pms1 = 180 + phs1
+if pms1 > 180
+  let pms1 = pms1 - 360
+end
+set pms1_s = "$&pms1"
+alter @izs1[acmag] = 0
+alter @vzs2[acmag] = 1
+ac dec 40 10 10meg
+let tv = -v(cr2)/v(cs2)
+alter @vzs2[acmag] = 0
+alter @izs2[acmag] = 1
+ac dec 40 10 10meg
+let ti = i(vzs2)/(1 - i(vzs2))
+let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fs2 when tdb=0 fall=last
+set fs2_s = "$&fs2"
+meas ac phs2 find tph at=fs2
+let pms2 = 180 + phs2
+if pms2 > 180
+  let pms2 = pms2 - 360
+end
+set pms2_s = "$&pms2"
+
 echo "integrator 1: $pm1_s deg at $f1_s Hz, integrator 2: $pm2_s deg at $f2_s Hz, replica: $pmr_s deg at $fr_s Hz"
 echo "CMFB: $pmc1_s, $pmc2_s, $pmcr_s deg"
+echo "servos: $pms1_s deg at $fs1_s Hz, $pms2_s deg at $fs2_s Hz"
 let pm = min(min($pm1_s, $pm2_s), $pmr_s)
 let cpm = min(min($pmc1_s, $pmc2_s), $pmcr_s)
 echo "pm_deg = $&pm"
 echo "cmfb_pm_deg = $&cpm"
+let spm = min($pms1_s, $pms2_s)
+echo "servo_pm_deg = $&spm"
 .endc
 .end

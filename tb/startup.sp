@@ -32,7 +32,7 @@ set wr_vecnames
 tran 20n 60u uic
 linearize
 wrdata startup.dat v(xdut.xfilt.bpp) v(xdut.xfilt.bpn) v(voutp) v(voutn) v(xdut.xfilt.r1p) v(xdut.xfilt.r1n)
-+ v(xdut.xfilt.r2p) v(xdut.xfilt.r2n) v(xdut.xrep.rrp) v(xdut.xrep.rrn) v(xdut.xfilt.xr1.mid) v(xdut.xfilt.xr2.mid)
-+ v(xdut.xrep.xrr.mid) v(vdda) v(vddd)
++ v(xdut.xfilt.r2p) v(xdut.xfilt.r2n) v(xdut.xrep.rrp) v(xdut.xrep.rrn) v(xdut.xfilt.m1) v(xdut.xfilt.m2)
++ v(xdut.xrep.mr) v(vdda) v(vddd)
 .endc
 .end

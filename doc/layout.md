@@ -49,16 +49,21 @@ whose n-well ring and tap go to vdda.
 
 The pin columns leave to the left on met1 stubs to two met2 lines, p and n, which run up to the top edge side by
 side, so that both pins see nearly the same wiring. mid is a met1 bar over the right column of every row, with a
-stub to the hold switch. The gates of a row are joined by an li head above its fingers, with one pad over the
-fingers that every row has, and vg and vgr are met2 lines 1 um apart from the lowest row to the top edge.
+stub to the hold switch. It leaves from the bar's top end on a met2 line to the top edge, where the common-mode
+servo outside the cell reads it with a MOS gate. The gates of a row are joined by an li head above its fingers,
+with one pad over the fingers that every row has, and vg and vgr are met2 lines 1 um apart from the lowest row to
+the top edge.
 
 The six Rc segments (xcp1 to xcp3 and xcn1 to xcn3) lie on the substrate below the well. Each segment is drawn as
 equal straight pieces side by side, joined in li at alternate ends. The script chooses the number of pieces so
 that the two chains fill the width of the well with an even number of pieces a chain, which puts both chain ends
 at the top. At 262 um a segment this gives ten pieces of 26.2 um. The p chain lies left of the middle with
-its p end next to the middle and its vcm end outside, and the n chain is its mirror image. p and n reach their
-chain ends on met2 tracks under the well. The vcm ends run up on met2 across the n-well ring to the lower corners
-of the p-well ring. A substrate ring on vss surrounds the well and the resistors.
+its p end next to the middle and its cmr end outside, and the n chain is its mirror image. p and n reach their
+chain ends on met2 tracks under the well. The two cmr ends are joined by one met1 run that goes down both sides
+of the resistors and across below them, and cmr leaves from the middle of that run on met2 through the bottom
+edge. Drawn on met2 between the tracks and the resistors, the run lay along the n track only, and its extraction
+gave 1.8 fF from n to cmr against 0.1 fF from p. Round the resistors it couples to neither pin, so both chains and
+both pins stay matched. A substrate ring on vss surrounds the well and the resistors.
 
 Note that every piece has its own two contact heads, 590 Ohm each in the kit's model, so a segment of ten pieces
 extracts at 303 kOhm against 292.6 kOhm in the schematic (3.6 % more). LVS merges the pieces and compares the
@@ -66,7 +71,8 @@ summed length. The trim absorbs the difference, because its target is the resist
 
 | Pin | Layer | Place |
 |---|---|---|
-| p, n, vg, vgr, hold | met2 | top edge |
+| p, n, mid, vg, vgr, hold | met2 | top edge |
+| cmr | met2 | bottom edge, middle |
 | vcm | met1 | p-well ring, left side |
 | vdda | met1 | n-well ring, left side |
 | vss | met1 | substrate ring, left side |
@@ -75,16 +81,17 @@ The schematic carries no well or wire capacitors. Magic extracts them from the d
 
 | Capacitance | Extracted |
 |---|---|
-| isolated p-well to deep n-well (vcm to vdda) | 158.7 fF |
+| isolated p-well to deep n-well (vcm to vdda) | 158.4 fF |
 | deep n-well to substrate (vdda to vss) | 183.4 fF |
 | p, all wiring | 9.6 fF |
-| n, all wiring | 10.2 fF |
+| n, all wiring | 10.1 fF |
 | p to n, included in both | 3.2 fF |
-| mid | 2.8 fF |
+| mid, bar and line | 3.6 fF |
+| cmr, run and line (11.9 fF of it to vss) | 13.5 fF |
 | vg, heads and line | 37.9 fF |
 | vgr, heads and line | 45.0 fF |
 | hold | 1.7 fF |
-| whole cell | 463.3 fF |
+| whole cell | 476.2 fF |
 
 ## ddofa
 
@@ -117,19 +124,19 @@ From `signoff run signoff/core.toml` (extracted layout unless marked), run on tw
 | Check | rpair_r1 | ddofa |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
-| LVS | 35 devices, 8 ports match | 78 devices, 9 ports match |
+| LVS | 35 devices, 10 ports match | 78 devices, 9 ports match |
 | Area | 3530 um2 (54.8 by 64.4 um) | 27,926 um2 |
-| Extracted wiring capacitance | 463.3 fF | 1696 fF |
+| Extracted wiring capacitance | 476.2 fF | 1696 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair with
-the range part on (vgr on vg) and the hold released, trimmed to 141 kOhm a half (channel and Rc together) on a
-second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for the specification's 55 deg.
+the range part on (vgr on vg), cmr on vcm as in the replica and the hold released, trimmed to 141 kOhm a half
+(channel and Rc together) on a second rpair_r1, and the - half's R1 node held at vcm through 1 kOhm. The row asks for the specification's 55 deg.
 The schematic column comes from `signoff sim signoff/core.toml core --schematic`.
 
 | Corner | Trimmed vg, extracted | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
 |---|---|---|---|---|---|
-| tt | 2.299 V | 87.8 deg | 91.0 deg | 2.02 MHz | -0.45 mV |
-| ss_cold | 2.283 V | 96.2 deg | 99.0 deg | 2.16 MHz | -0.66 mV |
+| tt | 2.299 V | 87.7 deg | 91.0 deg | 2.01 MHz | -0.44 mV |
+| ss_cold | 2.283 V | 96.2 deg | 99.0 deg | 2.16 MHz | -0.67 mV |
 | ff_cold | 2.182 V | 83.5 deg | 86.8 deg | 2.45 MHz | -0.54 mV |
 
 The margin is high because the loop sees R1 in series with C1, whose zero adds phase near the crossing. Note that
