@@ -6,7 +6,7 @@
 xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda vss bias
 
 * filter
-xfilt vinp vinn voutp voutn vg vgr vcm holda ibn1 ibn2 ibn3 ibn4 psv nsv vdda vss biquad
+xfilt vinp vinn voutp voutn vg vgr vcm holda boosta ibn1 ibn2 ibn3 ibn4 psv nsv vdda vss biquad
 
 * gate voltage
 xtune b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b hup hupb rga rgb istr vg vgr vcm vdda vss tune
@@ -37,7 +37,7 @@ xlsd1 cmpp cmp vdda vddd vss ls_down
 xlsd2 readya ready vdda vddd vss ls_down
 
 * triode pairs' midpoints held on vcm until the DDOFAs have settled
-xhold readya ibdet holda vdda vss rpair_hold
+xhold readya ibdet holda boosta vdda vss rpair_hold
 
 * wire-load estimates on the long runs
 cwvg vg vss 30f

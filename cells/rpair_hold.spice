@@ -1,6 +1,6 @@
 * Start-up hold of the triode pairs' midpoints
 
-.subckt rpair_hold ready ibdet hold vdda vss
+.subckt rpair_hold ready ibdet hold boost vdda vss
 * hold stays high until about 20 us after ready, when every DDOFA has settled
 * Released at ready itself, the filter's common mode would start from wherever the DDOFAs left it and settle
 * with the Rc pole near 16 kHz, about 10 us a time constant.
@@ -18,8 +18,17 @@ xi1n dlb dl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 xi2p hold dlb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives three switch gates
 xi2n hold dlb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives three switch gates
 
+* boost: falls about 6 us before hold, from an inverter that trips high on the same ramp
+* The common-mode servos run a start-up boost while it is high, and it must be gone, with their pairs settled on
+* their own tails, before the preset on their integrators opens.
+xi3p boostb dl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, so it trips near 2 V
+xi3n boostb dl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, little shoot-through on the ramp
+xi4p boost boostb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two boost switch gates
+xi4n boost boostb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two boost switch gates
+
 * wire-load estimates
 cwd dl vss 2f
 cwb dlb vss 2f
 cwh hold vss 10f
+cwo boost vss 5f
 .ends rpair_hold

@@ -9,7 +9,7 @@
 
 * burst of ten periods at 100 kHz, 0.5 V a side (2 Vpp differential), through the driver's 1 kOhm
 * The second source starts a whole number of periods later in antiphase, so the burst stops at a zero crossing.
-.param amplitude=0.5 burst_start=150u burst_stop=250u
+.param amplitude=0.5 burst_start=200u burst_stop=300u
 vinp0 inp_a vcm dc 0 sin(0 {amplitude} 100k {burst_start})
 vinp1 inp_src inp_a dc 0 sin(0 {-amplitude} 100k {burst_stop})
 rinp inp_src vinp 1k
@@ -33,7 +33,7 @@ alterparam supply_start = 0
 reset
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(vdda) v(xdut.holda) v(xdut.readya) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
 + v(xdut.xfilt.m1) v(xdut.xfilt.m2)
-tran 50n 400u 0 100n uic
+tran 50n 500u 0 100n uic
 wrdata cm_recovery.dat v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(vdda) v(xdut.holda) v(xdut.readya) v(xdut.xfilt.bpp)
 + v(xdut.xfilt.bpn) v(xdut.xfilt.m1) v(xdut.xfilt.m2)
 .endc

@@ -35,17 +35,17 @@ xd2n vcm bpn vcm r2n r2n outn ibn4 vdda 0 ddofa
 xr1 r1p r1n m1 vg vg vcm cr1 hold vdda 0 rpair_r1
 xr2 r2p r2n m2 vg vg vcm cr2 hold vdda 0 rpair_r2
 
-* common-mode servos, probes between each servo's follower and its Rc ends
+* common-mode servos, probes between each servo's follower (cs) and its Rc ends (cr)
 * Every operating point here comes from a 60 us transient, and the servos' integrators slew at 21 nA into 8 pF,
 * so a hold that falls about 20 us into it presets them, as the hold block does in the IP
 chold vdda hold 2p
 rhold hold 0 10meg
-xs1 m1 vcm cs1 hold psv nsv vdda 0 cmservo
-vzs1 cs1 cr1 dc 0 ac 0
-izs1 0 cs1 dc 0 ac 0
-xs2 m2 vcm cs2 hold psv nsv vdda 0 cmservo
-vzs2 cs2 cr2 dc 0 ac 0
-izs2 0 cs2 dc 0 ac 0
+xs1 m1 vcm cs1 hold hold psv nsv vdda 0 cmservo
+vzs1 cr1 cs1 dc 0 ac 0
+izs1 0 cr1 dc 0 ac 0
+xs2 m2 vcm cs2 hold hold psv nsv vdda 0 cmservo
+vzs2 cr2 cs2 dc 0 ac 0
+izs2 0 cr2 dc 0 ac 0
 xc1p bpp 0 capc1
 xc1n bpn 0 capc1
 xc2p outp 0 capc2
@@ -218,7 +218,7 @@ alter @icmr[acmag] = 0
 * common-mode servos, double injection at cmr; their loops cross in the low kHz
 alter @vzs1[acmag] = 1
 ac dec 40 10 10meg
-let tv = -v(cr1)/v(cs1)
+let tv = -v(cs1)/v(cr1)
 alter @vzs1[acmag] = 0
 alter @izs1[acmag] = 1
 ac dec 40 10 10meg
@@ -237,7 +237,7 @@ set pms1_s = "$&pms1"
 alter @izs1[acmag] = 0
 alter @vzs2[acmag] = 1
 ac dec 40 10 10meg
-let tv = -v(cr2)/v(cs2)
+let tv = -v(cs2)/v(cr2)
 alter @vzs2[acmag] = 0
 alter @izs2[acmag] = 1
 ac dec 40 10 10meg

@@ -9,19 +9,20 @@
 rinp vcm vinp 1k
 rinn vcm vinn 1k
 
-* logic in reset: code 10000, half and every phase low
+* logic in reset: code 10000, half, range and every phase low
 xbc0 0 0 0 vddd vddd code0 sky130_fd_sc_hd__buf_2
 xbc1 0 0 0 vddd vddd code1 sky130_fd_sc_hd__buf_2
 xbc2 0 0 0 vddd vddd code2 sky130_fd_sc_hd__buf_2
 xbc3 0 0 0 vddd vddd code3 sky130_fd_sc_hd__buf_2
 xbc4 vddd 0 0 vddd vddd code4 sky130_fd_sc_hd__buf_2
 xbhf 0 0 0 vddd vddd half sky130_fd_sc_hd__buf_2
+xbrg 0 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 xbpr 0 0 0 vddd vddd pre sky130_fd_sc_hd__buf_2
 xbin 0 0 0 vddd vddd integ sky130_fd_sc_hd__buf_2
 xbst 0 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
 xbch 0 0 0 vddd vddd chop sky130_fd_sc_hd__buf_2
 
-xdut vinp vinn voutp voutn vcm vrefp vrefn iref code0 code1 code2 code3 code4 half pre integ strobe chop cmp ready
+xdut vinp vinn voutp voutn vcm vrefp vrefn iref code0 code1 code2 code3 code4 half range pre integ strobe chop cmp ready
 + vdda vddd 0 ovarc_analog
 ccmp cmp 0 2f
 crdy ready 0 2f
