@@ -394,3 +394,88 @@ what was done:
      - minor
      - As T1.
      - Not simulated.
+
+Fourth round: the third cut's attempts on the floating pairs and the class-AB stage were read by a reviewer who
+had no part in them (reading and hand calculation, no simulation). Its findings, with what this cut did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Pin resistors turn the DDOFAs' DC output imbalance into a lift of the channels that the replica does not
+       share: with Rc of about 21 R the channels sat 5.9 and 11.7 mV above vcm at ff_cold and calibrated f0 read
+       93.5 kHz.
+     - serious
+     - Rc of about 5.6 R on every pair, and a common-mode servo on each filter pair that holds the midpoint on
+       vcm by driving the far end of Rc (``cells/cmservo.spice``, ``doc/pairs.md``).
+     - ``ac`` (rows ``channel_lift`` and ``channel_lift_mismatch``), ``calib`` at every corner and its mismatch
+       samples. Calibrated f0 98.79 to 101.09 kHz at the four corners and 96.90 to 100.87 kHz over five
+       samples at tt (``calib``, extracted core); the lift over mismatch is in ``signoff/pending``.
+   * - R37
+     - The smallest overdrive sets the worst corner's linearity, and one device size cannot raise it (−43.0 dBc
+       at 50 kHz at ff_cold, 0.30 V of overdrive).
+     - serious
+     - A range part on every pair, decided by the SAR before the first pass; the string regraded to 0.36 to
+       0.90 V.
+     - ``thd50`` (rows ``thd_50k`` and ``triode_overdrive``): −50.60 dBc and 0.78 V at ss_cold, −50.31 dBc and
+       0.48 V at ff_cold (extracted core), −52.11 dBc and 0.51 V at tt (schematic).
+   * - R38
+     - A full-scale tone at f0 makes the filter divide by two (class-A output).
+     - serious
+     - Belongs to the class-AB DDOFA, not built in this cut.
+     - Not built; ``large_signal_recovery`` stays in ``signoff/pending``.
+   * - R39
+     - Compensation for the class-AB stage made the loops too slow at ss_hot.
+     - serious
+     - Belongs to the class-AB DDOFA.
+     - Not built.
+   * - R40
+     - Schematic and extracted DDOFA are biased differently (fixed-width poly models).
+     - moderate
+     - The new Rc resistors use ``res_high_po_0p35``; the DDOFA's netlist is left for the class-AB cut.
+     - ``extracted_resistor_models`` stays in ``signoff/pending``.
+   * - R41
+     - The floating pairs cost 5 dB at 10 kHz, for a reason not found.
+     - moderate
+     - Explained with the model's split (``doc/model.md``).
+     - ``thd`` at every corner, the model's 10 kHz split: −71.6 dBc at tt against −75.7 with the midpoints on
+       vcm (extracted core).
+   * - R42
+     - A decoupled range line halves vg when ``range`` rises.
+     - serious
+     - No capacitor on the range line (``vgr``), and one more cycle of precharge after the decision.
+     - ``calib`` at every corner (codes and ``range`` printed), the logic bench's two-cycle precharge check.
+   * - R43
+     - The ±20 nA row on Io+ + Io− allows seven times the lift budget.
+     - serious
+     - The servo takes the lift out, so its own offset is judged: the lift's mean ± 3σ over five samples.
+       The DDOFA's imbalance has a σ of 22.2 nA (``ddofa_offset``, 30 samples, tt, schematic), which tightening
+       by matching could not reach.
+     - ``ac``, row ``channel_lift_mismatch`` (``signoff/pending``).
+   * - R44
+     - A range ratio of 1.6 cannot hold 0.45 V once Rc takes its share.
+     - serious
+     - Range ratio 1.75 (a stack of three units on vg against four on vgr), units W 1 L 10, range code 28.
+     - ``thd50``, row ``triode_overdrive``; the crossings in ``make crossings``.
+   * - R45
+     - Tracking cannot cross from one range setting to the other.
+     - serious
+     - Belongs to tracking, not built in this cut.
+     - Not built.
+   * - R46
+     - A loop-speed reference on one triode unit ignores ``range``.
+     - serious
+     - Belongs to the class-AB cut's tracking bias, not built.
+     - Not built.
+   * - R47
+     - The plan's shifters and ports omitted ``half``, ``ready`` and ``track``.
+     - moderate
+     - ``range`` has its up-shifter, a top-level port and a place in the d_cosim output vector; ``half`` and
+       ``ready`` were already in.
+     - ``calib`` (``range`` read from the logic's output), the logic and reset benches.

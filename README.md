@@ -5,7 +5,9 @@ microcontroller on SKY130. Its corner is 100 kHz with Q 0.707, and it takes a 1 
 a 1.0 V common mode. The filter is a pseudo-differential DDOFA MOS-C biquad on g5v0d10v5 devices, running from
 VDDA 3.0 to 3.6 V. At power-up a replica integrator measures the MOS-C time constant against the 1 MHz bench
 clock, a StrongARM comparator reads it, and a SystemVerilog SAR on sky130_fd_sc_hd (VDDD 1.62 to 1.98 V) sets the
-gate voltage of every triode resistor through a 5-bit res_high_po string.
+gate voltage of every triode resistor through a 5-bit res_high_po string. Each triode pair floats between the
+two halves, with a common-mode servo on its resistors to vcm, and has a range part that the SAR switches on or off
+before its search, so that no corner runs the triode channels at a small overdrive.
 
 ```
  vinp/vinn --> DDOFA1 +/- --bp--> DDOFA2 +/- --lp--> voutp/voutn
@@ -21,51 +23,47 @@ gate voltage of every triode resistor through a 5-bit res_high_po string.
 
 ## Results
 
-The DDOFA and the R1 pair are drawn (`layout/core.py`) and every whole-circuit row below runs on their extracted
-netlist, with the rest of the circuit as schematic. Every figure comes from the sign-off run of `.ci/run` on a
-clean clone of commit 99727bd (`signoff run signoff/ovarc.toml`, 31 rows, 1884 s on 8 cores). It met every row of
-the specification, the five-sample mismatch rows at tt included, and ended SIGNOFF OPEN on the rows in
-`signoff/pending`. The model row compares the Python model with its own whole-circuit run at tt, and the flow rows
-come from the routed SAR. The rows marked "project" are the project's own targets of the third cut, which
-`signoff/pending` lists with their best figures.
+The DDOFA and the R1 pair are drawn (`layout/core.py`). The triode pairs float, with Rc from each pin to a
+common-mode servo, and each has a range part that the SAR switches before its first pass (`doc/pairs.md`). The
+figures below come from this session's `signoff sim` runs of the benches, one bench at a time, on this commit's
+circuit with the extracted core unless marked (s) for schematic. A whole `signoff run` of this circuit was started
+and stopped after `calib`, `thd` at tt and ss_hot and `noise` at ss_hot, because its runs outlasted their old time-outs on a
+machine shared with other simulations. The figures of the second cut, with the pairs' midpoints on vcm, are in
+the clean-clone CI run of 99727bd (README of that commit). `signoff/pending` lists every row still unmet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| f0 after calibration (kHz) | 95 to 105 | 98.08 | 99.40 | 95.28 | 97.98 | met |
-| f0, 5 mismatch samples at tt (kHz) | 95 to 105 | 97.33 to 101.51 | | | | met |
-| Q after calibration | 0.6 to 0.85 | 0.697 | 0.711 | 0.743 | 0.658 | met |
-| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -75.7 | -75.8 | -65.9 | -66.4 | met |
-| THD, 5 mismatch samples at tt (dBc) | at most -40 | -75.9 to -73.6 | | | | met |
-| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | 126.1 | 98.5 | 119.7 | 132.1 | met |
-| DDOFA loop phase margin (deg) | at least 55 | 78.3 | 75.5 | 83.7 | 67.7 | met |
-| CMFB phase margin (deg) | at least 55 | 75.6 | 65.8 | 78.1 | 69.6 | met |
-| Start-up settling (us) | at most 20 | 11.9 | 11.2 | 13.1 | 11.6 | met |
-| Calibration cycles | at most 80 | 66 | 66 | 66 | 66 | met |
-| Supply current (mA) | at most 1.4 | 0.505 | | | | met |
-| Passband gain at 10 kHz (dB) | -0.5 to 0.5 | -0.027 | | | | met |
-| Comparator offset sigma, 30 samples (mV) | at most 3 | 2.31 | | | | met |
-| Model THD minus transistor THD (dB) | -3 to 3 | 1.55 | | | | met (model -74.2, transistors -75.7 dBc) |
-| Dynamic range, model (dB) | at least 70 (stretch) | 74.1 | | | | met |
-| SAR bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | met |
-| SAR flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.5, 0.290 | | | | met (slow and fast Liberty, 5 % derate) |
-| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 99.9 | 104.3 | 100.3 | 98.7 | met |
-| DDOFA Io-/Io+ sigma, 30 samples (%) | at most 0.3 (project) | 0.004 | | 0.011 | | met |
-| DDOFA Io+ + Io- (nA) | -20 to 20 (project) | 0.01 | -2.54 | -1.95 | 2.19 | met |
-| THD, 1 Vpp, 50 kHz, trimmed code (dBc) | at most -50 (project) | -39.2 | -35.8 | -48.3 | -28.0 | missed, pending |
-| Blocker product at 190 kHz (dBc) | at most -60 (project) | -32.9 | -28.4 | -29.2 | -33.0 | missed, pending |
-| f0 two-tone fit against -90 degrees (%) | -2 to 2 (project) | -1.82 | -2.28 | -3.68 | -0.39 | missed, pending |
-| f0 after calibration, window (kHz) | 97.5 to 102.5 (project) | 98.08 | 99.40 | 95.28 | 97.98 | missed at ss_hot, pending |
-| Untrimmed output offset, 10 samples (mV) | 3 sigma within 20 (project) | -35.4 to 39.5 | | | | missed, pending |
-| DDOFA offset sigma, 30 samples (mV) | at most 4 (project) | 4.25 | | 4.31 | | missed, pending |
-| Q window (project) | 0.67 to 0.74 | 0.697 | 0.711 | 0.743 | 0.658 | missed, out of reach after three attempts |
+| f0 after calibration (kHz) | 95 to 105 | 99.59 | 101.09 | 98.79 | 100.30 | met |
+| f0, 5 mismatch samples at tt (kHz) | 95 to 105 | 96.90 to 100.87 | | | | met |
+| f0 after calibration, window (kHz) | 97.5 to 102.5 (project) | 99.59 | 101.09 | 98.79 | 100.30 | met |
+| Q after calibration | 0.6 to 0.85 | 0.673 | 0.706 | 0.720 | 0.659 | met |
+| Q window | 0.67 to 0.74 (project) | 0.673 | 0.706 | 0.720 | 0.659 | missed at ff_cold, pending |
+| Calibration cycles | at most 80 | 71 | 71 | 71 | 71 | met |
+| range, code, half after calibration | | 1, 9, 0 | 0, 25, 0 | 1, 23, 0 | 0, 11, 1 | |
+| THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -71.6 | | -65.5 | | met where run |
+| THD, 1 Vpp, 50 kHz, trimmed code (dBc) | at most -50 (project) | -52.1 (s) | -50.6 | | -50.3 | met where run |
+| Smallest triode overdrive (V) | at least 0.45 (project) | 0.508 (s) | 0.782 | | 0.476 | met where run |
+| Output common mode with the 50 kHz tone, shift and drift (mV) | 10 and 1 (project) | 17.7, 5.4 (s) | 10.3, 1.9 | | 20.7, 3.2 | missed, pending |
+| Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | | | 118.7 | | met where run |
+| DDOFA loop phase margin (deg) | at least 55 | 86.4 (s) | | 82.3 | 74.4 | met |
+| CMFB phase margin (deg) | at least 55 | 77.4 (s) | | 77.7 | 70.2 | met |
+| Servo loop phase margin (deg) | at least 55 (project) | 66.3 (s) | | 69.5 | 62.7 | met |
+| Start-up settling (us) | at most 20 | | | 19.65 | 12.75 (s) | met where run |
+| Common-mode settling after the hold and after a 2 Vpp burst (us) | at most 150 (project) | | | 38.1, 132.4 | 43.6, 139.8 | met |
+| Channel lift (mV) | within 4 (project) | -3.95 | -0.29 | -0.43 | | met where run |
+| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 102.38 | 105.64 | 103.09 | | missed at ss_cold, pending |
+| f0 two-tone fit against -90 degrees (%) | -2 to 2 (project) | -0.74 | -1.89 | -2.66 | 0.03 (s) | missed at ss_hot, pending |
+| Model THD minus transistor THD (dB) | -3 to 3 | 0.82 | | | | met (model run on the floating pairs before the servos) |
+| SAR bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | met (3328 calibrations) |
+| SAR flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.1, 0.284 | | | | met (slow and fast Liberty, 5 % derate) |
 
-The drawn core passes DRC, LVS and extraction (`signoff run signoff/core.toml`, SIGNOFF PASS) and its loop row.
-Outside CI, `make crossings` (run on a3fa4dc, whose circuit this commit keeps) met f0 at ss_hot with res low (98.34 kHz) and at ff, 3.0 V, 85 C (97.65 kHz); its f0
-mismatch samples at ss_hot and ff_cold read 94.77 to 101.92 kHz, one ss_hot sample 0.23 kHz under the limit. The
-1 ms VDDA ramp (`make ramp-1ms`) calibrated after ready at 2.898 V and read 100.26 kHz. The design of the DDOFA
-and its budget are in `doc/ddofa.md`, the layout in `doc/layout.md`, the model in `doc/model.md` and the
-calibration logic with its flow in `doc/logic.md`. The third cut's class-AB DDOFA and floating
-resistor pairs did not land; they are kept as patches in `doc/candidates/`, and `doc/ddofa.md` gives their figures.
+Not run on this circuit in this session, and expected to hold from the second cut's figures because the blocks
+that set them did not change: supply current, passband gain, comparator offset, the DDOFA's block rows, the blocker
+product and the untrimmed offset (both still missed). The drawn core passes DRC, LVS and extraction with the redrawn
+R1 pair (`signoff run signoff/core.toml`, SIGNOFF PASS, loop row 83.5 to 96.2 degrees). `make crossings` and
+`make datasheet` were not rerun. The design of the DDOFA and its budget are in `doc/ddofa.md`, the pairs, the range
+and the servo in `doc/pairs.md`, the layout in `doc/layout.md`, the model in `doc/model.md` and the calibration
+logic with its flow in `doc/logic.md`.
 
 ## Getting started
 
@@ -115,8 +113,11 @@ eight cores):
 | startup | 4 | 3.7 | 1.0 |
 | ddofa_offset, spread, flow, logic, passives | 75 | 4.2 | 1.5 |
 
-That is about 219 run-minutes, so a 2-core machine would need close to two hours. The CI time stays listed as
-open.
+That is about 219 run-minutes, so a 2-core machine would need close to two hours. The floating pairs with their
+range parts, the two servos and the redrawn R1 pair make every whole-circuit run two to three times longer (in this
+session's single-bench runs on a machine shared with other simulations, `calib` took about 14 CPU minutes a run,
+`thd` and `thd50` about 14), so the bench time-outs in `signoff/ovarc.toml` were raised and the whole CI is
+expected to take well over the 30 minutes it aims at. The CI time stays listed as open.
 
 ## Layout of the repository
 

@@ -37,6 +37,7 @@ voltage of every triode pair through a 5-bit res_high_po string. The code is the
 | rst_n | digital | in | VDDD | asynchronous reset, active low; its release starts calibration |
 | code[4:0] | digital | out | VDDD | tuning code, 10000 after reset, the trial codes during calibration |
 | half | digital | out | VDDD | half a code step more, set through the second search |
+| range | digital | out | VDDD | range part of every triode pair on (1) or off (0), decided before the first search |
 | done | digital | out | VDDD | calibration finished, code and half valid |
 
 ## Operating conditions
@@ -85,9 +86,11 @@ too far. Each bit takes four cycles (precharge, integrate, settle, compare).
 |---|---|
 | 0 to 2 | `ready` passes its synchroniser |
 | 2 to 26 | wait for the DDOFAs to settle |
-| 26 to 46 | first search, five bits from the MSB |
-| 46 to 66 | second search, chopped (reference taps, precharge levels and the comparator's sense swapped), with `half` set |
-| 66 | `done` rises, `code` and `half` are held |
+| 26 to 30 | range decision: one comparison at code 28 with the range part off |
+| 30 to 31 | vg settles after the range line switches |
+| 31 to 51 | first search, five bits from the MSB |
+| 51 to 71 | second search, chopped (reference taps, precharge levels and the comparator's sense swapped), with `half` set |
+| 71 | `done` rises, `code`, `half` and `range` are held |
 
 Chopping cancels the input offsets of the replica's DDOFAs, which would otherwise integrate along with the
 reference, and the comparator's offset. The logic keeps the sum of both pass codes. `code` is that sum halved and

@@ -20,14 +20,14 @@ Each bit takes four cycles:
 
 Every triode pair of the filter and the replica has a main part, whose gates are on vg, and a range part of the
 same units, whose gates `range` puts on vg (1) or on vss (0). With the range part off, a pair conducts 1/1.75 of
-its full conductance, so fast and cold silicon calibrates higher on the string. The string is graded at 3.3 % of
-conductance per step, so switching the range part on is worth about 17.2 code steps.
+its full conductance, so fast and cold silicon calibrates higher on the string. The string is graded at 3.0 % of
+conductance per step, so switching the range part on is worth about 18.9 code steps.
 
-The first bit cycle after the wait decides `range`. It is a single comparison at `RangeCode` (22, or 10110) with
+The first bit cycle after the wait decides `range`. It is a single comparison at `RangeCode` (28, or 11100) with
 `range`, `half` and `chop` low. When `cmp` is high, the replica is still short with the main part alone, and
 `range` is set. The next cycle is an extra precharge with the first pass's trial code already applied, because the
 range line carries no capacitor and charging it pulls vg down. We give vg that cycle to recover before the first
-integration. `range` is then held through both passes and after `done`. The two settings overlap by about 14 code
+integration. `range` is then held through both passes and after `done`. The two settings overlap by about 12 code
 steps, so an error in this one unchopped decision moves the final code but does not push it off the string.
 
 A bit is kept when `cmp ^ chop` is high. Two passes of five bits are run. The second one has `chop` set, which
@@ -73,7 +73,7 @@ of 00000 with `range` at 0, or 11111 with `range` at 1, means that the target wa
 
 The self-checking testbench (`make logic-bench`, signoff bench `logic`) drives the SAR from a behavioural replica
 and comparator, in eighths of a code step. The model's trial is the code, plus half a step with `half`, plus
-round(8 ln 1.75 / ln 1.033) = 138 eighths with `range`, so the target is a point on one scale that covers both
+round(8 ln 1.75 / ln 1.030) = 151 eighths with `range`, so the target is a point on one scale that covers both
 settings. The bench sweeps every target from a step below the string with the range part off to a step above it
 with the range part on (−8 to 394 eighths) with eight replica offsets of both signs. That puts targets on both
 sides of `RangeCode` and, through the offsets, in the overlap with either setting chosen.
@@ -88,9 +88,9 @@ on any unknown output, `range` included, after reset in Icarus.
 
 | Figure | Value |
 |---|---|
-| calibration runs in the sweep | 3224 |
-| runs with `range` at 0, at 1 | 1419, 1805 |
-| runs in the overlap with `range` at 0, at 1 | 202, 588 |
+| calibration runs in the sweep | 3328 |
+| runs with `range` at 0, at 1 | 1803, 1525 |
+| runs in the overlap with `range` at 0, at 1 | 482, 204 |
 | failures | 0 |
 | cycles from reset release to `done`, worst | 71 (80 allowed) |
 | error with no offset, worst | 2/8 step |

@@ -395,3 +395,43 @@ width. In a DC run of each resistor alone at tt, 27 °C, the extracted values ca
 runs the DDOFA's bias and degeneration resistors about 14 % higher than the schematic does. The second cut's drawn core in CI
 uses the same widths, so it runs the same way (inferred from the models, not measured on it). Writing the fixed-width models in the netlists is the fix, not yet made.
 
+
+## Floating pairs, coarse range and common-mode servo
+
+**The half step shrank to a quarter of a code when the string was raised.** The first regrade of the tuning
+string ran from 0.40 to 1.09 V of overdrive, which put its top tap at 2.81 V at ss, 85 °C and 3.0 V. The half-step
+copy, a stack of six PMOS units, then had 0.19 V and read 0.25 of a step (`make tune-step`). The string now tops
+out at 0.90 V, and the half step reads 0.45 to 0.53 of a step at every case of that target.
+
+**The DDOFAs' output imbalance lifted the floating channels.** With the midpoints floating and Rc to vcm, the
+DDOFA's Io+ + Io− has a σ of 22.2 nA over 30 samples (`ddofa_offset`, tt, schematic), which flows through Rc
+alone and lifts the R2 channel by about 25 mV at 1σ, where the replica's channel stays on its taps. Calibrated f0
+over five mismatch samples at tt read 94.30 to 98.59 kHz, two under 95 kHz (`calib`, schematic). A servo on each
+filter pair now holds the midpoint on vcm by driving the far end of Rc.
+
+**The first servo could not carry the DDOFAs' current.** It drove cmr straight from its 21 nA integrator, but
+the DDOFAs' imbalance flows through Rc into cmr and has to leave through the servo. In mismatch samples the
+integrator ran into its rail and the lift reached hundreds of mV (`ac`, tt, 5 samples). A follower on a 0.3 µA
+sink now drives cmr.
+
+**3 mV of systematic servo offset.** The output side of the pair sat about 0.6 V above the diode side, and the
+pair's drain conductance at 10 nA turned that into −2.8 mV of input offset (a DC sweep of the servo alone, tt).
+Cascodes on the pair's drains, biased from the diode node, bring it under 0.4 mV.
+
+**A g5v0d10v5 follower left the pair no headroom.** Its gate sat about 0.85 to 0.95 V over cmr, which put the
+integrator near 1.9 V against a tail at 1.95 V at tt. The follower is a native device, about 0.35 V over cmr.
+
+**The integrator could not rise from 0 V in time.** At 21 nA into 8 pF it slews at 2.6 mV/µs, so after power-up
+the servo spent hundreds of µs reaching its operating point, and every bench's 60 µs operating-point transient
+ended with the pairs' common mode 20 mV off. The hold now presets the integrator on a diode copy of the follower.
+
+**The servo's own nodes charged slowly, and then the boost upset it.** At 21 nA the tail, diode and cascode
+nodes took most of 100 µs to charge, and when the hold opened the output ran up by 50 mV. A 1 µA boost while the
+hold was high fixed that, but its turn-off, at the same edge as the preset's, moved cmr by 15 mV (`cm_recovery`,
+ff_cold, schematic). The boost is now 0.2 µA and ends about 6 µs before the hold, from a second inverter on the
+hold block's ramp that trips near 2 V. The release step on the midpoints fell from 44 to under 5 mV.
+
+**The servo loop read no crossing in the loop bench.** The voltage probe sat with its positive end on the
+follower, the loop's output, where the bench's convention puts it on the loop's input, so the voltage ratio came
+out as the inverse of the loop gain. The probe now sits with its positive end on the Rc side, and the operating
+point's transient has a hold that falls after 20 µs, as the hold block's does in the filter.
