@@ -479,3 +479,70 @@ had no part in them (reading and hand calculation, no simulation). Its findings,
      - ``range`` has its up-shifter, a top-level port and a place in the d_cosim output vector; ``half`` and
        ``ready`` were already in.
      - ``calib`` (``range`` read from the logic's output), the logic and reset benches.
+
+The floating pairs, the range decision and the common-mode servo were then read and run by a reviewer who had no
+part in them (scratch decks of the schematic, ``signoff sim`` single-bench runs and hand calculation). Its findings,
+with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The servo reads the midpoint, which sits about v²/(2 Vov) below the pins' common mode under signal (−19.5,
+       −36.5 and −124 mV at 0.18, 0.25 and 0.5 V a pin, a lone R2 pair at tt), so it lifts the channel with a tone
+       running: output common mode 17.7 mV at tt and 21.4 mV at ff_cold in ``thd50``, and the 50 kHz THD 2 to 4 dB
+       worse.
+     - serious
+     - Sense the pins' average through two matched resistors of at least 10 R instead of the midpoint, with the
+       same resistors on the replica's pair so that calibration still matches. Not done in this cut.
+     - ``thd50``, rows ``output_cm_shift_tone`` and ``output_cm_drift_tone`` (``signoff/pending``).
+   * - S2
+     - A 2 Vpp burst at f0 overruns the follower's 0.3 µA sink and winds the integrator up; the output common mode
+       is back within 1 mV of its earlier level only after 158 to 195 µs, and the bench read the wrong final value.
+     - moderate
+     - The bench now reads the level before the burst and records 400 µs after it. A push-pull follower or a
+       larger sink with x clamped is not built.
+     - ``cm_recovery``, row ``cm_burst_settle`` (``signoff/pending``).
+   * - S3
+     - At res low the string's span shrinks with the poly sheet, and a part at tt, res and cap low, 40 °C runs
+       at 0.445 V of overdrive.
+     - moderate
+     - A string current that follows 1/R, or a higher range code with a smaller ratio. Not built.
+     - ``overdrive_res_low`` in ``signoff/pending``.
+   * - S4
+     - The unchopped range decision has almost no margin at tt, and the trim codes of seven samples spread by
+       about 2.7 codes σ.
+     - moderate
+     - A chopped decision and a second search in the other setting when a pass saturates. Not built.
+     - ``calib`` mismatch samples (two of five on the main part alone), ``range_decision_margin`` in
+       ``signoff/pending``.
+   * - S5
+     - The servo's offset sets the lift over mismatch at 5.74 mV at 3σ over five samples at tt against 4 mV.
+     - moderate
+     - Three to four times the input pair's and mirror's area. Not done.
+     - ``ac``, row ``channel_lift_mismatch`` (``signoff/pending``).
+   * - S6
+     - The preset diode draws 3 µA a servo at all times.
+     - minor
+     - Gate it with hold. Not done.
+     - ``servo_preset_current`` in ``signoff/pending``.
+   * - S7
+     - ``rpair_r1``'s schematic has no well or wire-load estimates, and ``doc/pairs.md`` gave the main part's
+       need at tt and ss_cold wrongly.
+     - minor
+     - The R1 pair is drawn, so every bench without ``--schematic`` runs its extraction; ``doc/pairs.md`` is
+       corrected.
+     - ``signoff/core.toml``.
+
+Checked and found sound by the reviewer: the servo loops' margin at ss_cold, ss_hot and ff_cold (61.2 to 69.5
+degrees); the follower's sink against three sigma of two DDOFAs' imbalance in normal operation; the hold release
+(within 1 mV in 33 to 43 µs); a 1 ms VDDA ramp and a 10 µs brown-out to 1.5 V; reset while running; vg after the
+range switch (0.40 V dip, within 0.07 mV after 2 µs); the half step at the top of the string at 3.0 V and 85 °C;
+the two named crossings (0.775 and 0.778 V of overdrive); the servo's noise (common mode only); the added supply
+current (about 8.6 µA); ports, bodies, wells and model bins.

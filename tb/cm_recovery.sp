@@ -33,7 +33,7 @@ alterparam supply_start = 0
 reset
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(vdda) v(xdut.holda) v(xdut.readya) v(xdut.xfilt.bpp) v(xdut.xfilt.bpn)
 + v(xdut.xfilt.m1) v(xdut.xfilt.m2)
-tran 50n 500u 0 100n uic
+tran 50n 700u 0 100n uic
 wrdata cm_recovery.dat v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(vdda) v(xdut.holda) v(xdut.readya) v(xdut.xfilt.bpp)
 + v(xdut.xfilt.bpn) v(xdut.xfilt.m1) v(xdut.xfilt.m2)
 .endc

@@ -326,8 +326,13 @@ def cm_recovery():
             f"{measure.settle_time(time[before], common[before], release[0], CM_TOLERANCE) * 1e6:.2f}"
         burst = (time >= burst_start) & (time <= burst_stop)
         figures[f"{name}_cm_burst_peak_mv"] = f"{np.max(np.abs(common[burst] - settled)) * 1e3:.3f}"
-        figures[f"{name}_cm_burst_settle_us"] = \
-            f"{measure.settle_time(time[after], common[after], burst_stop, CM_TOLERANCE) * 1e6:.2f}"
+        # after the burst the common mode must come back to where it sat before it, not to wherever the record ends
+        away = np.where(after & (np.abs(common - settled) > CM_TOLERANCE))[0]
+        if away.size and away[-1] == time.size - 1:
+            raise MeasurementError(f"{name} common mode is not back within {CM_TOLERANCE * 1e3:g} mV of its level "
+                                   "before the burst by the end of the record")
+        back = 0.0 if away.size == 0 else float(time[away[-1] + 1] - burst_stop)
+        figures[f"{name}_cm_burst_settle_us"] = f"{back * 1e6:.2f}"
     show(figures)
 
 

@@ -36,9 +36,10 @@ conductance with both parts on, so fast and cold silicon calibrates on a higher 
 
 The tuning string (`tools/gen_tune.py`) was regraded for the two settings. It now spans 0.36 to 0.90 V of overdrive
 over its 31 steps at 3.0 % a step, so that code 31 leaves the half-step current source its headroom at 3.0 V and
-85 °C (0.90 V at the top instead of 1.09 V, where the half step had shrunk to a quarter of a code at ss, 85 °C). At
-the range code 28 the main part alone needs about 0.72 V at ss_cold and 0.88 V at tt, so the decision puts
-ss_cold and ff_cold on the main part and tt and ss_hot on both parts. The string spans 2.5 to 1 and the range part is worth 1.75,
+85 °C (0.90 V at the top instead of 1.09 V, where the half step had shrunk to a quarter of a code at ss, 85 °C). With
+the range code at 28 the decision puts ss_cold and ff_cold on the main part and tt and ss_hot on both parts. The
+main part alone would need about code 25.5 (0.77 V) at ss_cold and about code 28 at tt, so tt sits on the
+threshold, and its decision follows the replica's offset (see the table below). The string spans 2.5 to 1 and the range part is worth 1.75,
 so the settings overlap by about 12 code steps (a ratio of 1.43), which covers the unchopped decision's replica
 offset (about 2.4 % of f0 at 1σ) several times over.
 
@@ -88,11 +89,12 @@ The servo has two start-up aids, both driven from the hold block (`cells/rpair_h
 | loop crossing, phase margin (R1, R2) | 4.3 and 3.9 kHz, 86.7° and 66.3° at tt; 2.9 and 2.6 kHz, 69.5° (R2) at ss_hot; 7.2 and 6.0 kHz, 62.7° (R2) at ff_cold | `loop` |
 | channel lift, no mismatch | −3.95 mV at tt, −0.29 at ss_cold, −0.43 at ss_hot | `ac` |
 | channel lift over 5 mismatch samples at tt, mean ± 3σ | −5.0 to 3.5 mV on the schematic | `ac` |
-| output common mode to 1 mV after the hold opens, and after a 2 Vpp burst at 100 kHz | 38.1 and 132.4 µs at ss_hot, 43.6 and 139.8 µs at ff_cold | `cm_recovery` |
+| output common mode to 1 mV after the hold opens, and back to its level before a 2 Vpp burst at 100 kHz | 38.1 and 198.4 µs at ss_hot, 43.6 and 164.4 µs at ff_cold | `cm_recovery` |
 
 The servo's integrator must cross well below the filter's own common-mode pole pair, near 20 kHz, so it settles
 in tens of µs. We set the settling rows of `cm_recovery` at 150 µs from that: a step of 40 mV at a time constant
-of about 30 µs reaches 1 mV in about 110 µs.
+of about 30 µs reaches 1 mV in about 110 µs. The burst misses it, because 2 Vpp at f0 overruns the follower's
+0.3 µA sink (cmr rose 0.92 V above vcm at ff_cold in a schematic run) and winds the integrator up.
 
 ## What the servo costs
 
