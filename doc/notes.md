@@ -435,3 +435,12 @@ hold block's ramp that trips near 2 V. The release step on the midpoints fell fr
 follower, the loop's output, where the bench's convention puts it on the loop's input, so the voltage ratio came
 out as the inverse of the loop gain. The probe now sits with its positive end on the Rc side, and the operating
 point's transient has a hold that falls after 20 µs, as the hold block's does in the filter.
+
+**The servo follows the tone.** It reads the floating midpoint, whose average falls by about v²/(2 Vov) with a
+full-scale signal, so it lifts the pins' common mode by that much: 17.7 mV at tt (schematic) and 20.7 mV at ff_cold
+(extracted) in `thd50`, against 0.16 mV before the servos, and the 50 kHz THD lost 2 to 4 dB. Reading the pins'
+average through matched resistors, with the same resistors on the replica's pair, is the fix; it is not built yet.
+
+**The burst settling read the wrong final value.** `cm_recovery` took the final value from the last 10 µs of a
+record that ended 200 µs after the burst, while the common mode was still 0.8 mV off at ss_hot, and read 132 µs. It
+now measures the return to the level before the burst over a record 400 µs longer, which gives 198 µs at ss_hot.
