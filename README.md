@@ -50,9 +50,9 @@ the clean-clone CI run of 99727bd (README of that commit). `signoff/pending` lis
 | Servo loop phase margin (deg) | at least 55 (project) | 66.3 (s) | | 69.5 | 62.7 | met |
 | Start-up settling (us) | at most 20 | | | 19.65 | 12.75 (s) | met where run |
 | Common-mode settling after the hold and after a 2 Vpp burst (us) | at most 150 (project) | | | 38.1, 198.4 | 43.6, 164.4 | burst missed, pending |
-| Channel lift (mV) | within 4 (project) | -3.95 | -0.29 | -0.43 | | met where run |
-| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 102.38 | 105.64 | 103.09 | | missed at ss_cold, pending |
-| f0 two-tone fit against -90 degrees (%) | -2 to 2 (project) | -0.74 | -1.89 | -2.66 | 0.03 (s) | missed at ss_hot, pending |
+| Channel lift (mV) | within 4 (project) | -3.95 | -0.29 | -0.43 | -1.19 | met |
+| f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 102.38 | 105.64 | 103.09 | 101.72 | missed at ss_cold, pending |
+| f0 two-tone fit against -90 degrees (%) | -2 to 2 (project) | -0.74 | -1.89 | -2.66 | -0.01 | missed at ss_hot, pending |
 | Model THD minus transistor THD (dB) | -3 to 3 | 0.82 | | | | met (model run on the floating pairs before the servos) |
 | SAR bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | met (3328 calibrations) |
 | SAR flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.1, 0.284 | | | | met (slow and fast Liberty, 5 % derate) |

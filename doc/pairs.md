@@ -87,8 +87,8 @@ The servo has two start-up aids, both driven from the hold block (`cells/rpair_h
 | Figure | Value | Run (`signoff sim`, extracted core unless it says otherwise) |
 |---|---|---|
 | loop crossing, phase margin (R1, R2) | 4.3 and 3.9 kHz, 86.7° and 66.3° at tt; 2.9 and 2.6 kHz, 69.5° (R2) at ss_hot; 7.2 and 6.0 kHz, 62.7° (R2) at ff_cold | `loop` |
-| channel lift, no mismatch | −3.95 mV at tt, −0.29 at ss_cold, −0.43 at ss_hot | `ac` |
-| channel lift over 5 mismatch samples at tt, mean ± 3σ | −5.0 to 3.5 mV on the schematic | `ac` |
+| channel lift, no mismatch | −3.95 mV at tt, −0.29 at ss_cold, −0.43 at ss_hot, −1.19 at ff_cold | `ac` |
+| channel lift over mismatch at tt | 3.40, −0.93 and −1.98 mV in three samples; −5.0 to 3.5 mV (mean ± 3σ of five) on the schematic | `ac` |
 | output common mode to 1 mV after the hold opens, and back to its level before a 2 Vpp burst at 100 kHz | 38.1 and 198.4 µs at ss_hot, 43.6 and 164.4 µs at ff_cold | `cm_recovery` |
 
 The servo's integrator must cross well below the filter's own common-mode pole pair, near 20 kHz, so it settles
