@@ -1,6 +1,6 @@
 * Bias block of the model's DDOFA decks, with ibn1 to the DDOFA under test and the other feeds on kit diodes
 iiref vdda iref 10u
-xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr vdda 0 bias
+xbias iref ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdet istr psv nsv vdda 0 bias
 xl2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; 10 uA diode, a load for a bias output that no DDOFA takes here
 xl3 ibn3 ibn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; as xl2
 xl4 ibn4 ibn4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; as xl2

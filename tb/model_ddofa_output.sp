@@ -1,6 +1,7 @@
 OVARC model_ddofa_output: one DDOFA in the integrator-2 connection, its C node swept
 
 .param vgate=0
+.param range=1
 .include $ROOT/tb/model_bench.inc
 .include $ROOT/tb/model_bias.inc
 
@@ -12,7 +13,7 @@ xdut vcm pb vcm r ri ci ibn1 vdda 0 ddofa
 viop ri r 0
 vion ci c 0
 vo c 0 dc 1.0 ac 0 sin(1.0 0 10k)
-xr2 r vcm vg vg vcm vdda vdda 0 rpair_r2
+xr2 r vcm xr2_mid vg vgr vcm vcm vdda vdda 0 rpair_r2
 
 .options reltol=1e-6 abstol=1e-14
 .control

@@ -1,6 +1,7 @@
 OVARC model_ddofa_port: one DDOFA in the integrator-1 connection, port A swept in common mode and difference
 
 .param vgate=0
+.param range=1
 .include $ROOT/tb/model_bench.inc
 .include $ROOT/tb/model_bias.inc
 
@@ -14,7 +15,7 @@ xdut pa1 pa2 c r ri ci ibn1 vdda 0 ddofa
 viop ri r 0
 vion ci c 0
 vc c vcm 0
-xr1 r vcm vg vg vcm vdda vdda 0 rpair_r1
+xr1 r vcm xr1_mid vg vgr vcm vcm vdda vdda 0 rpair_r1
 
 .options reltol=1e-6 abstol=1e-14
 .control
