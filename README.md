@@ -53,7 +53,7 @@ the clean-clone CI run of 99727bd (README of that commit). `signoff/pending` lis
 | Channel lift (mV) | within 4 (project) | -3.95 | -0.29 | -0.43 | -1.19 | met |
 | f0 at -90 degrees, AC (kHz) | 95 to 105 (project) | 102.38 | 105.64 | 103.09 | 101.72 | missed at ss_cold, pending |
 | f0 two-tone fit against -90 degrees (%) | -2 to 2 (project) | -0.74 | -1.89 | -2.66 | -0.01 | missed at ss_hot, pending |
-| Model THD minus transistor THD (dB) | -3 to 3 | 0.82 | | | | met (model run on the floating pairs before the servos) |
+| Model THD minus transistor THD (dB) | -3 to 3 | 1.25 | | | | met (model -70.4, transistors -71.6 dBc) |
 | SAR bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | met (3328 calibrations) |
 | SAR flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.1, 0.284 | | | | met (slow and fast Liberty, 5 % derate) |
 

@@ -444,3 +444,11 @@ average through matched resistors, with the same resistors on the replica's pair
 **The burst settling read the wrong final value.** `cm_recovery` took the final value from the last 10 µs of a
 record that ended 200 µs after the burst, while the common mode was still 0.8 mV off at ss_hot, and read 132 µs. It
 now measures the return to the level before the burst over a record 400 µs longer, which gives 198 µs at ss_hot.
+
+**The floating pairs cost about 4 dB at 10 kHz (R41).** With the midpoints on vcm each side's square law made a
+common-mode current whose mixing gave a third harmonic that partly cancelled the DDOFA output stage's own (105 µV at
+53° against 109 µV at 174°, model at tt). Floating the midpoints removes that cancelling term, so the output stage's
+term stands alone and the pairs' mixing of its common mode adds to it. On the transistors, the same circuit read
+−75.11 dBc with the hold pins tied high (midpoints on vcm through the switch) and −71.57 dBc floating (thd at tt,
+commit 13511b1, schematic parts as in CI); the model reads −74.2 and −70.7 dBc. The row at 10 kHz keeps 30 dB of
+margin, and the 50 kHz row, where the pairs carry most of the signal, is why they float (`doc/model.md`).
