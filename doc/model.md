@@ -207,8 +207,8 @@ replica's Rrep is the same cell, so calibration moves too. One `model` run at tt
 | HD2, transistors | −102 dBc | −76.3 dBc |
 | Dynamic range | 74.1 dB | 73.9 dB |
 
-The fault barely moves the THD, because the search turns the range part off and trims to a higher vg, where the
-square law is weaker (k2 of −0.87 /V). It shows instead as a second harmonic, which the model and the transistors
+The fault barely moves the THD. The search turns the range part off and trims to a higher vg, where the sides'
+square law is weaker (k2 of −0.87 /V against −1.46 /V). It shows instead as a second harmonic, which the model and the transistors
 put within 1.5 dB of each other. The unequal sides give the midpoint a share of the signal, the servo answers it
 with a common mode at the tone's frequency on cmr and so on the R2 pins, and the R2 pair's square law mixes that
 with the signal into a second harmonic. Without the servo the fault gives almost none: a `model` run on a patched
