@@ -8,7 +8,7 @@
 * off divides the channel's conductance by 1 + 3/4 = 1.75.
 
 * p side, main part
-xpa1 p vg pa1 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; stack of three, 141 kOhm with Rc and the range part at vg 2.4 V (tt)
+xpa1 p vg pa1 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; stack of three, 141 kOhm with Rc and the range part at vg 2.30 V (tt)
 xpa2 pa1 vg pa2 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; unit
 xpa3 pa2 vg mid vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; unit
 xpb1 p vg pb1 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; second stack for twice the R2 width
@@ -64,7 +64,7 @@ xhold mid hold vcm vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * R2 pair, also the replica's Rrep: one stack of each part a side, the same units as R1
 
 * p side
-xpa1 p vg pa1 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; main stack of three, 281 kOhm with Rc and the range part at vg 2.4 V (tt)
+xpa1 p vg pa1 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; main stack of three, 281 kOhm with Rc and the range part at vg 2.30 V (tt)
 xpa2 pa1 vg pa2 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; unit
 xpa3 pa2 vg mid vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; unit
 xpc1 p vgr pc1 vcm sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; range stack of four
