@@ -500,7 +500,10 @@ with what was done:
        worse.
      - serious
      - Sense the pins' average through two matched resistors of at least 10 R instead of the midpoint, with the
-       same resistors on the replica's pair so that calibration still matches. Not done in this cut.
+       same resistors on the replica's pair so that calibration still matches. Built as a candidate
+       (``doc/candidates/servo_sense.patch``) and not merged: the shift fell under 1 mV at every corner, but the
+       sense strings moved calibrated f0 at ff_cold out of the project's window
+       (``doc/attempts/output_cm_shift_tone_1.md``).
      - ``thd50``, rows ``output_cm_shift_tone`` and ``output_cm_drift_tone`` (``signoff/pending``).
    * - S2
      - A 2 Vpp burst at f0 overruns the follower's 0.3 µA sink and winds the integrator up; the output common mode

@@ -439,7 +439,9 @@ point's transient has a hold that falls after 20 µs, as the hold block's does i
 **The servo follows the tone.** It reads the floating midpoint, whose average falls by about v²/(2 Vov) with a
 full-scale signal, so it lifts the pins' common mode by that much: 17.7 mV at tt (schematic) and 20.7 mV at ff_cold
 (extracted) in `thd50`, against 0.16 mV before the servos, and the 50 kHz THD lost 2 to 4 dB. Reading the pins'
-average through matched resistors, with the same resistors on the replica's pair, is the fix; it is not built yet.
+average through matched resistors, with the same resistors on the replica's pair, is the fix. It was built and run
+(`doc/attempts/output_cm_shift_tone_1.md`): the shift fell under 1 mV at every corner, but the sense strings moved
+calibrated f0 at ff_cold out of the project's window, so it is a candidate and not in the product.
 
 **The burst settling read the wrong final value.** `cm_recovery` took the final value from the last 10 µs of a
 record that ended 200 µs after the burst, while the common mode was still 0.8 mV off at ss_hot, and read 132 µs. It
@@ -452,3 +454,40 @@ term stands alone and the pairs' mixing of its common mode adds to it. On the tr
 −75.11 dBc with the hold pins tied high (midpoints on vcm through the switch) and −71.57 dBc floating (thd at tt,
 commit 13511b1, schematic parts as in CI); the model reads −74.2 and −70.7 dBc. The row at 10 kHz keeps 30 dB of
 margin, and the 50 kHz row, where the pairs carry most of the signal, is why they float (`doc/model.md`).
+
+**A trim search without re-reading the deck found another operating point.** Each trial of `tb/trim_search.ngs`
+re-reads the whole deck (alterparam, then reset). Trials that switched the code sources with `alter` instead took
+795 s for `thd50` at tt (extracted core, with the sense resistors of the candidate) against 455 s, and decided the
+range the other way (range 0, code 27, against range 1, code 8): without a reset each trial's operating point starts
+from the state that the last trial ended in, and the replica settled elsewhere. The search keeps its reset. A
+maximum step of 20 ns in the trials' transients (459 s) and a reltol of 1e-3 for the trials alone (471 s) gave the
+same code and no gain: each trial takes about 900 time points over 3.2 µs whatever the two settings, so neither
+was kept.
+
+**KLU stops the calibration run.** With `.options klu` the `calib` deck at tt (extracted core) stopped at 4.5 µs
+with "timestep too small", where the default sparse solver runs to the end, so the decks keep the default. Gear
+integration ran the same deck in 823 s against 643 s, with 19,031 time points against 16,339.
+
+**The extracted DDOFA doubles a whole-circuit run.** `thd50` at tt took 225 s with every cell schematic, 240 s with
+the extracted R1 pair alone, 391 s with the extracted DDOFA alone and 455 s with both (the candidate's first sizing,
+runs on one machine with others beside them). The extracted DDOFA has 98 transistors (four of them dummies, the
+others the drawn fingers) and 106 poly resistor pieces against the schematic's 47 and 29, in each of the six
+DDOFAs.
+
+**The sense resistors' share was counted against the pair, not the pin.** The candidate's first sense resistors,
+3.9 MΩ a side on R2, were sized as 1.8 % of the pair's conductance, but under a differential drive each side
+carries the pin's full voltage to the average node, so they took 7 % of a pin's conductance. The trim fell by 2.5
+codes at ff_cold and the smallest overdrive to 0.445 V (`thd50`, extracted core).
+
+**The kit's 2 kΩ/sq poly model overflowed.** With 7.8 MΩ a side in res_xhigh_po, three of the five runs with
+operating points at ss_cold and ff_cold (`thd50` and `ac` at ss_cold, `cm_recovery` at ff_cold; `loop` and a
+`thd50` at ff_cold, stopped after six trials, did not; extracted core) printed "out of range for ^" from the body
+resistor of one of the replica's sense segments in the first Newton steps of an operating point. ngspice went on
+with gmin stepping, but the run's log holds an error, so the run fails. The model raises |V|·Efac to the second
+power, and a Newton step had put a node near 1e181 V. Tying the replica's sense node to vcm did not stop it.
+
+**Long poly strings on the pins move calibrated f0.** The candidate's res_high_po sense strings, 8.4 mm a side on
+R2, raised calibrated f0 at ff_cold from 101.24 kHz (the same resistance in the 2 kΩ/sq poly) to 102.53 kHz and
+lowered Q from 0.656 to 0.643: each string carries about 0.3 pF to the substrate, which the filter's pins see at f0
+and the replica, integrating a DC reference, does not.
+

@@ -104,5 +104,9 @@ term, and the servo follows it: it raises the pins' common mode by as much and s
 3.2 mV over the window, and the 50 kHz THD fell from −52.8 and −54.6 dBc (schematic, before the servos) to −50.6 and
 −50.3 dBc (extracted core). Both common-mode rows stand in `signoff/pending`. The next step is a servo that reads the
 pins' average rather than the midpoint, or one that freezes once the DDOFAs' imbalance has been taken out after
-power-up. The whole-circuit transients also became slower: `thd50` at tt on the schematic took 514 s with this servo
-against 192 s with the first, simpler one (no cascodes, preset or native follower), for a reason not yet found.
+power-up. The first was built and run as a candidate (`doc/attempts/output_cm_shift_tone_1.md`): it took the shift
+under 1 mV at every corner, but its long sense strings moved calibrated f0 at ff_cold out of the project's window.
+
+The 514 s that `thd50` at tt took on the schematic with this servo, against 192 s with the first, simpler one, came
+from a machine running many simulations at once: run again beside five others it took 256 s. On the extracted core
+the same run takes about twice as long, mostly for the extracted DDOFA (`doc/notes.md`).
