@@ -25,11 +25,16 @@ before its search, so that no corner runs the triode channels at a small overdri
 
 The DDOFA and the R1 pair are drawn (`layout/core.py`). The triode pairs float, with Rc from each pin to a
 common-mode servo, and each has a range part that the SAR switches before its first pass (`doc/pairs.md`). The
-figures below come from this session's `signoff sim` runs of the benches, one bench at a time, on this commit's
-circuit with the extracted core unless marked (s) for schematic. A whole `signoff run` of this circuit was started
-and stopped after `calib`, `thd` at tt and ss_hot and `noise` at ss_hot, because its runs outlasted their old time-outs on a
-machine shared with other simulations. The figures of the second cut, with the pairs' midpoints on vcm, are in
-the clean-clone CI run of 99727bd (README of that commit). `signoff/pending` lists every row still unmet.
+figures below come from `signoff sim` runs of the benches, one bench at a time, on this circuit (that of
+998e510; the later commits change the order of the rows, the pending list and the docs), with the extracted core
+unless marked (s) for schematic. The figures of the second cut, with the pairs' midpoints on vcm, are in the
+clean-clone CI run of 99727bd (README of that commit). `signoff/pending` lists every row still unmet. A servo that
+reads the pins' average instead of the midpoint took the output common mode with the tone under 1 mV at every
+corner, but its sense strings moved calibrated f0 at ff_cold to 102.53 kHz, out of the project's window, so it is
+kept as a candidate (`doc/attempts/output_cm_shift_tone_1.md`). The clean-clone CI run of a4c45de (section CI)
+ran every row on this circuit and read the table's figures where both were run, and in addition: output noise 99.2
+to 131.4 µV (worst at ff_cold), the blocker product −28.0 to −23.5 dBc, supply current 0.513 mA, DDOFA offset
+sigma 3.31 and 3.36 mV at tt and ss_hot, the untrimmed output offset −32.7 mV at 3σ, start-up 12.0 to 19.65 µs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -91,33 +96,33 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 ## CI
 
 `.ci/run` installs what the checks use, builds the d_cosim library, runs `make check` and prints the pending
-list and its own run time. The clean-clone run of 99727bd took 1884 s on 8 cores, of which 1798 s went to the
-whole project's `signoff run`, just over the 30 minutes that CI aims at. The logic stays only in `calib` and
-`typ`, which run with `.options xtrtol=7`; the other whole-filter benches hold the code that a replica trim search
-finds. Run time by bench in that run, summed over its runs (wall time of each run folder, eight runs sharing the
-eight cores):
+list and its own run time. The clean-clone run of a4c45de (empty HOME) passed: pytest 116 passed, `signoff/core.toml`
+SIGNOFF PASS, `signoff/ovarc.toml` SIGNOFF OPEN (30 of 39 spec rows met, every failed row in `signoff/pending`,
+faults 3 of 3 caught), in 7301 s on 8 cores, over the 7200 s that CI allows. About 28 minutes of it went to `ac` at
+tt mismatch sample 1, whose operating point did not converge before the bench's 40-minute time-out; that time-out
+is now 20 minutes, which puts the same run near 6100 s. The logic stays only in `calib` and `typ`, which run with
+`.options xtrtol=7`; the other whole-filter benches hold the code that a replica trim search finds. Run time by
+bench in that run, summed over its runs (wall time of each run folder, eight runs sharing the eight cores):
 
 | Bench | Runs | Minutes, all runs | Longest run (min) |
 |---|---|---|---|
-| calib (d_cosim) | 9 | 67.1 | 7.8 |
-| thd (10 kHz) | 9 | 40.4 | 4.9 |
-| blocker | 4 | 24.2 | 6.4 |
-| noise | 4 | 15.6 | 4.3 |
-| thd50 | 4 | 14.0 | 3.8 |
-| ac | 4 | 9.8 | 3.0 |
-| loop | 4 | 9.6 | 2.9 |
-| comparator | 30 | 9.5 | 0.4 |
-| typ (d_cosim) | 1 | 8.5 | 8.5 |
-| offset | 10 | 5.6 | 0.7 |
-| model | 1 | 5.1 | 5.1 |
-| startup | 4 | 3.7 | 1.0 |
-| ddofa_offset, spread, flow, logic, passives | 75 | 4.2 | 1.5 |
+| calib (d_cosim) | 9 | 137.1 | 16.1 |
+| thd (10 kHz) | 9 | 121.8 | 20.2 |
+| ac | 9 | 96.8 | 40 (time-out) |
+| blocker | 4 | 75.6 | 24.5 |
+| noise | 4 | 64.6 | 31.5 |
+| thd50 | 4 | 52.8 | 19.3 |
+| loop | 4 | 38.7 | 9.9 |
+| cm_recovery | 2 | 35.8 | 23.0 |
+| comparator | 30 | 23.4 | 1.1 |
+| typ (d_cosim) | 1 | 20.6 | 20.6 |
+| model | 1 | 18.2 | 18.2 |
+| offset | 10 | 14.4 | 1.5 |
+| startup, ddofa_offset, spread, flow, passives, logic | 79 | 25.3 | 3.5 |
 
-That is about 219 run-minutes, so a 2-core machine would need close to two hours. The floating pairs with their
-range parts, the two servos and the redrawn R1 pair make every whole-circuit run two to three times longer (in this
-session's single-bench runs on a machine shared with other simulations, `calib` took about 14 CPU minutes a run,
-`thd` and `thd50` about 14), so the bench time-outs in `signoff/ovarc.toml` were raised and the whole CI is
-expected to take well over the 30 minutes it aims at. The CI time stays listed as open.
+That is about 720 run-minutes, three times the 219 of 99727bd. A whole-circuit run on the extracted core takes
+about twice as long as on the schematic, mostly for the extracted DDOFA, and at ff_cold every operating point of
+`noise` went through ngspice's transient fallback (`doc/notes.md`). The CI time stays listed as open.
 
 ## Layout of the repository
 
