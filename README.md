@@ -31,8 +31,9 @@ unless marked (s) for schematic. The figures of the second cut, with the pairs' 
 clean-clone CI run of 99727bd (README of that commit). `signoff/pending` lists every row still unmet. A servo that
 reads the pins' average instead of the midpoint took the output common mode with the tone under 1 mV at every
 corner, but its sense strings moved calibrated f0 at ff_cold to 102.53 kHz, out of the project's window, so it is
-kept as a candidate (`doc/attempts/output_cm_shift_tone_1.md`). The clean-clone CI run of a4c45de (section CI)
-ran every row on this circuit and read the table's figures where both were run, and in addition: output noise 99.2
+kept as a candidate (`doc/attempts/output_cm_shift_tone_1.md`). The clean-clone CI run of a4c45de (section CI,
+extracted core, the other cells schematic) ran every row on this circuit and read the table's figures where both
+were run, and in addition: output noise 99.2
 to 131.4 µV (worst at ff_cold), the blocker product −28.0 to −23.5 dBc, supply current 0.513 mA, DDOFA offset
 sigma 3.31 and 3.36 mV at tt and ss_hot, the untrimmed output offset −32.7 mV at 3σ, start-up 12.0 to 19.65 µs.
 
@@ -62,10 +63,10 @@ sigma 3.31 and 3.36 mV at tt and ss_hot, the untrimmed output offset −32.7 mV 
 | SAR bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | met (3328 calibrations) |
 | SAR flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 993.1, 0.284 | | | | met (slow and fast Liberty, 5 % derate) |
 
-Not run on this circuit in this session, and expected to hold from the second cut's figures because the blocks
-that set them did not change: supply current, passband gain, comparator offset, the DDOFA's block rows, the blocker
-product and the untrimmed offset (both still missed). The drawn core passes DRC, LVS and extraction with the redrawn
-R1 pair (`signoff run signoff/core.toml`, SIGNOFF PASS, loop row 83.5 to 96.2 degrees). `make crossings` and
+Supply current, passband gain, comparator offset, the DDOFA's block rows, the blocker product and the untrimmed
+offset were run on this circuit only in the CI run of a4c45de (figures above; the blocker product and the
+untrimmed offset are still missed). The drawn core passes DRC, LVS and extraction with the redrawn R1 pair
+(`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). `make crossings` and
 `make datasheet` were not rerun. The design of the DDOFA and its budget are in `doc/ddofa.md`, the pairs, the range
 and the servo in `doc/pairs.md`, the layout in `doc/layout.md`, the model in `doc/model.md` and the calibration
 logic with its flow in `doc/logic.md`.
@@ -96,11 +97,12 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 ## CI
 
 `.ci/run` installs what the checks use, builds the d_cosim library, runs `make check` and prints the pending
-list and its own run time. The clean-clone run of a4c45de (empty HOME) passed: pytest 116 passed, `signoff/core.toml`
-SIGNOFF PASS, `signoff/ovarc.toml` SIGNOFF OPEN (30 of 39 spec rows met, every failed row in `signoff/pending`,
-faults 3 of 3 caught), in 7301 s on 8 cores, over the 7200 s that CI allows. About 28 minutes of it went to `ac` at
-tt mismatch sample 1, whose operating point did not converge before the bench's 40-minute time-out; that time-out
-is now 20 minutes, which puts the same run near 6100 s. The logic stays only in `calib` and `typ`, which run with
+list and its own run time. The clean-clone run of a4c45de (empty HOME) ended with exit 0: pytest 116 passed,
+`signoff/core.toml` SIGNOFF PASS, `signoff/ovarc.toml` SIGNOFF OPEN (30 of 39 spec rows met, every failed row in
+`signoff/pending`, faults 3 of 3 caught). It is not a CI pass: it took 7301 s on 8 cores, over the 7200 s that CI
+allows. About 29 minutes of it went to `ac` at tt mismatch sample 1, whose operating point did not converge before
+the bench's 40-minute time-out. That time-out is now 20 minutes (commit 85c71ee), which by estimate puts the same
+run near 6100 s; 85c71ee has not been run through `.ci/run`. The logic stays only in `calib` and `typ`, which run with
 `.options xtrtol=7`; the other whole-filter benches hold the code that a replica trim search finds. Run time by
 bench in that run, summed over its runs (wall time of each run folder, eight runs sharing the eight cores):
 
@@ -108,7 +110,7 @@ bench in that run, summed over its runs (wall time of each run folder, eight run
 |---|---|---|---|
 | calib (d_cosim) | 9 | 137.1 | 16.1 |
 | thd (10 kHz) | 9 | 121.8 | 20.2 |
-| ac | 9 | 96.8 | 40 (time-out) |
+| ac | 9 | 125.9 | 40 (time-out) |
 | blocker | 4 | 75.6 | 24.5 |
 | noise | 4 | 64.6 | 31.5 |
 | thd50 | 4 | 52.8 | 19.3 |
@@ -120,7 +122,7 @@ bench in that run, summed over its runs (wall time of each run folder, eight run
 | offset | 10 | 14.4 | 1.5 |
 | startup, ddofa_offset, spread, flow, passives, logic | 79 | 25.3 | 3.5 |
 
-That is about 720 run-minutes, three times the 219 of 99727bd. A whole-circuit run on the extracted core takes
+That is about 750 run-minutes, three and a half times the 219 of 99727bd. A whole-circuit run on the extracted core takes
 about twice as long as on the schematic, mostly for the extracted DDOFA, and at ff_cold every operating point of
 `noise` went through ngspice's transient fallback (`doc/notes.md`). The CI time stays listed as open.
 

@@ -491,3 +491,12 @@ R2, raised calibrated f0 at ff_cold from 101.24 kHz (the same resistance in the 
 lowered Q from 0.656 to 0.643: each string carries about 0.3 pF to the substrate, which the filter's pins see at f0
 and the replica, integrating a DC reference, does not.
 
+**CI ran over its time.** The project's CI of 998e510 did not finish within 7200 s, and the clean-clone run of
+a4c45de took 7301 s. Cause: whole-circuit runs on the extracted core take about twice as long as on the schematic
+(above), which makes about 750 run-minutes, and one `ac` run, tt mismatch sample 1, never left the 60 µs transient
+operating point after the trim search (gmin and source stepping had failed) and ran until its 40-minute time-out.
+Fix so far: the `ac` time-out is 20 minutes, about twice the slowest normal `ac` run (10.4 minutes at tt), so
+that sample now fails fast; it gives no value in `channel_lift_mismatch`, which stands in `signoff/pending`. Why
+that sample's operating point does not converge was not found. At ff_cold every operating point of `noise` also
+went through the transient fallback, and that run took 31 minutes.
+

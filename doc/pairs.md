@@ -108,5 +108,6 @@ power-up. The first was built and run as a candidate (`doc/attempts/output_cm_sh
 under 1 mV at every corner, but its long sense strings moved calibrated f0 at ff_cold out of the project's window.
 
 The 514 s that `thd50` at tt took on the schematic with this servo, against 192 s with the first, simpler one, came
-from a machine running many simulations at once: run again beside five others it took 256 s. On the extracted core
+from a machine running many simulations at once: run again beside five others it took 256 s (`signoff sim`, schematic,
+circuit of 998e510). On the extracted core
 the same run takes about twice as long, mostly for the extracted DDOFA (`doc/notes.md`).
