@@ -66,25 +66,62 @@ xpoa ion fa soa soa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps
 xpob iop fb sob sob sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
 xrda st soa vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.2 V, sets the output gm to about 1/(100 kOhm) for the loop
 xrdb st sob vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
-xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.6 uA at tt, copy of xpd, L 8 for 1/f
+xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.6 uA at tt, a quarter of the diode xpda to xpdd, L 8 for 1/f
 xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V
 xsa ion ibn ssa vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 1.8 uA at tt, the peak output current
 xrsa ssa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.4 V
 xsb iop ibn ssb vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xsa
 xrsb ssb vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
-* the tail copies both sinks through one diode, so Io+ + Io- = I(xsa) + I(xsb) - I(xtp) stays near zero
-xnp1 dnp ibn snp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; copy of xsa
-xrnp1 snp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
-xnp2 dnp ibn snp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; copy of xsb
-xrnp2 snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
-xnc pd nbc dnp dnp sky130_fd_pr__nfet_g5v0d10v5 w=5.3 l=1 ad=1.5 as=1.5 pd=11.2 ps=11.2 ; cascode at the folding density, so xnp1 and xnp2 sit near vcm like the sinks
-xpd dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; same device and resistor as xtp
-* xpd's drain sits on a copy of the P pair and its legs, so it sees the tail's Vds; the copy's drains close the diode
-xpra pd fa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
-xprb pd fb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpob, so the signal cancels on pd
-xrra dpd sra vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
-xrrb dpd srb vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrdb
-xrpd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
+
+* The tail copies both sinks through one diode, so Io+ + Io- = I(xsa) + I(xsb) - I(xtp) stays near zero. Tail noise
+* is common to both outputs and reaches the C node in full, so the copies, the diode and its P pair copy are four
+* units of what they copy, at four times the current: their noise reaches the tail at a quarter of the power.
+xnp1a dnp ibn snp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; copy of xsa, unit for unit
+xnp1b dnp ibn snp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xnp1a
+xnp1c dnp ibn snp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xnp1a
+xnp1d dnp ibn snp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xnp1a
+xrnp1a snp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa, four in parallel
+xrnp1b snp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
+xrnp1c snp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
+xrnp1d snp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsa
+xnp2a dnp ibn snp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; copy of xsb, unit for unit
+xnp2b dnp ibn snp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xnp2a
+xnp2c dnp ibn snp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xnp2a
+xnp2d dnp ibn snp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; as xnp2a
+xrnp2a snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb, four in parallel
+xrnp2b snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
+xrnp2c snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
+xrnp2d snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
+xnc pd nbc dnp dnp sky130_fd_pr__nfet_g5v0d10v5 w=21.2 l=1 ad=6.1 as=6.1 pd=43 ps=43 ; cascode at the folding density, so the copies sit near vcm like the sinks
+xpda dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; same device and resistor as xtp, four units
+xpdb dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; as xpda
+xpdc dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; as xpda
+xpdd dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; as xpda
+xrpda vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp, four in parallel
+xrpdb vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
+xrpdc vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
+xrpdd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
+* the diode's drain sits on a copy of the P pair and its legs, so it sees the tail's Vds; the copy's drains close the diode
+* The copy's gates are four times the P pair's, so they reach fa and fb through 500 kOhm, which hides them from the
+* followers above about 2 MHz and keeps the loop's phase margin.
+xrga fa gfa vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 500 kOhm, no DC current
+xrgb fb gfb vss sky130_fd_pr__res_high_po w=0.35 l=500 ; as xrga
+xpraa pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa, four units
+xprab pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpraa
+xprac pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpraa
+xprad pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpraa
+xprba pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpob, so the signal cancels on pd
+xprbb pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xprba
+xprbc pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xprba
+xprbd pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xprba
+xrraa dpd sra vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda, four in parallel
+xrrab dpd sra vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
+xrrac dpd sra vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
+xrrad dpd sra vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
+xrrba dpd srb vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrdb, four in parallel
+xrrbb dpd srb vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrdb
+xrrbc dpd srb vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrdb
+xrrbd dpd srb vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrdb
 
 * bias from ibn: every NMOS mirror at 0.3125 uA/um, L 4
 xb0 ibn ibn sb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.3 as=9.3 pd=65 ps=65 ; 10 uA diode

@@ -479,6 +479,11 @@ had no part in them (reading and hand calculation, no simulation). Its findings,
      - ``range`` has its up-shifter, a top-level port and a place in the d_cosim output vector; ``half`` and
        ``ready`` were already in.
      - ``calib`` (``range`` read from the logic's output), the logic and reset benches.
+   * - R48
+     - Output noise at ff, 85 °C read 153.6 µV, a corner the noise row never ran.
+     - moderate
+     - The tail's copy chain runs on four-unit copies at four times the sinks' current.
+     - Row ``output_noise_ff_hot``.
 
 The floating pairs, the range decision and the common-mode servo were then read and run by a reviewer who had no
 part in them (scratch decks of the schematic, ``signoff sim`` single-bench runs and hand calculation). Its findings,

@@ -485,25 +485,28 @@ SPINE_PITCH = 1.0
 
 # fingers of the larger devices; the rest are drawn as one. Keep every finger under about 13 um wide, so that its
 # far end stays within the 15 um that latch-up allows from the band's tap (LU.3).
-FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xtp": 2, "xpd": 2, "xla": 2, "xlb": 2, "xmd": 2, "xpn": 2, "xpo": 2,
-           "xpoa": 2, "xpob": 2, "xpra": 2, "xprb": 2,
+FINGERS = {"xta": 8, "xtb": 8, "xpt": 4, "xtp": 2, "xpda": 2, "xpdb": 2, "xpdc": 2, "xpdd": 2, "xla": 2, "xlb": 2,
+           "xmd": 2, "xpn": 2, "xpo": 2, "xpoa": 2, "xpob": 2, "xnc": 2,
            "xna": 4, "xnb": 4, "xb0": 4, "xc1": 2, "xc2": 2, "xc3": 2, "xc4": 2, "xct1": 2, "xct2": 2,
 }
 
 # placement, each band from the left; the bands are stacked from the bottom with a wiring channel above each
-RESISTORS = ["xrza", "xrka", "xrla", "xrct1", "xrfa", "xrda", "xrra", "xrsa", "xrnp1", "xrtp", "xrna", "xrnb", "xrpd",
-             "xrnp2", "xrsb", "xrrb", "xrdb", "xrb0", "xrbt", "xrbc", "xrcm", "xrmd", "xrpbc", "xro", "xrfb", "xrct2",
-             "xrlb", "xrkb", "xrzb"]
+RESISTORS = ["xrza", "xrka", "xrla", "xrct1", "xrfa", "xrda", "xrraa", "xrrab", "xrrac", "xrrad", "xrsa",
+             "xrnp1a", "xrnp1b", "xrnp1c", "xrnp1d", "xrpda", "xrpdb", "xrtp", "xrpdc", "xrpdd", "xrna", "xrnb",
+             "xrnp2a", "xrnp2b", "xrnp2c", "xrnp2d", "xrsb", "xrrba", "xrrbb", "xrrbc", "xrrbd", "xrdb", "xrga", "xrgb",
+             "xrb0", "xrbt", "xrbc", "xrcm", "xrmd", "xrpbc", "xro", "xrfb", "xrct2", "xrlb", "xrkb", "xrzb"]
 SINKS = ["xka", "xna", "xb0", "xnb", "xkb", "xc1", "xc2", "xct1", "xct2", "xc4", "xc3"]
-OUTPUTS = ["xfsa", "xsa", "xnp1", "xbt", "xbc", "xn2", "xnp2", "xsb", "xfsb"]
+OUTPUTS = ["xfsa", "xsa", "xnp1a", "xnp1b", "xnp1c", "xnp1d", "xbt", "xbc", "xn2", "xnp2a", "xnp2b", "xnp2c", "xnp2d",
+           "xsb", "xfsb"]
 ISOLATED = ["xfa", "xca", "xn1", "xnc", "xcb", "xfb"]
-LOADS = ["xla", "xpca", "xta", "xpt", "xtb", "xpcb", "xlb", "xtp", "xpn", "xpo", "xpd", "xpbc", "xmd"]
+LOADS = ["xla", "xpca", "xta", "xpt", "xtb", "xpcb", "xlb", "xpda", "xpdb", "xtp", "xpdc", "xpdd", "xpn", "xpo",
+         "xpbc", "xmd"]
 # input pairs: each pair ABBA in its own n-well, the two wells stacked so that a and b share one centroid
 PAIR_B = ("xm4", "xm3")
 PAIR_A = ("xm1", "xm2")
 # output stage PMOS, each in the n-well on its own source, beside the pairs
-BESIDE_B = ["xpoa", "xpra"]
-BESIDE_A = ["xprb", "xpob"]
+BESIDE_B = ["xpoa", "xpraa", "xprab", "xprac", "xprad"]
+BESIDE_A = ["xprba", "xprbb", "xprbc", "xprbd", "xpob"]
 
 
 class Band:

@@ -37,6 +37,10 @@ were run, and in addition: output noise 99.2
 to 131.4 µV (worst at ff_cold), the blocker product −28.0 to −23.5 dBc, supply current 0.513 mA, DDOFA offset
 sigma 3.31 and 3.36 mV at tt and ss_hot, the untrimmed output offset −32.7 mV at 3σ, start-up 12.0 to 19.65 µs.
 
+The DDOFA's output stage now sets its tail through a copy chain of four-unit copies at four times the sinks'
+current (`doc/ddofa.md`), which lowers the DDOFAs' noise into their C nodes. The figures marked (n) were run on
+this circuit with `signoff sim`, one bench at one corner; the others are still those of 998e510's circuit.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | f0 after calibration (kHz) | 95 to 105 | 99.59 | 101.09 | 98.79 | 100.30 | met |
@@ -47,13 +51,14 @@ sigma 3.31 and 3.36 mV at tt and ss_hot, the untrimmed output offset −32.7 mV 
 | Calibration cycles | at most 80 | 71 | 71 | 71 | 71 | met |
 | range, code, half after calibration | | 1, 9, 0 | 0, 25, 0 | 1, 23, 0 | 0, 11, 1 | |
 | THD, 1 Vpp, 10 kHz, calibrated (dBc) | at most -40 | -71.6 | | -65.5 | | met where run |
-| THD, 1 Vpp, 50 kHz, trimmed code (dBc) | at most -50 (project) | -52.1 (s) | -50.6 | | -50.3 | met where run |
-| Smallest triode overdrive (V) | at least 0.45 (project) | 0.508 (s) | 0.782 | | 0.476 | met where run |
-| Output common mode with the 50 kHz tone, shift and drift (mV) | 10 and 1 (project) | 17.7, 5.4 (s) | 10.3, 1.9 | | 20.7, 3.2 | missed, pending |
+| THD, 1 Vpp, 50 kHz, trimmed code (dBc) | at most -50 (project) | -52.1 (s) | -50.6 | | -50.3 (n) | met where run |
+| Smallest triode overdrive (V) | at least 0.45 (project) | 0.508 (s) | 0.782 | | 0.476 (n) | met where run |
+| Output common mode with the 50 kHz tone, shift and drift (mV) | 10 and 1 (project) | 17.7, 5.4 (s) | 10.3, 1.9 | | 20.7, 3.1 (n) | missed, pending |
 | Output noise, 100 Hz to 1 MHz (uV rms) | at most 150 | | | 118.7 | | met where run |
-| DDOFA loop phase margin (deg) | at least 55 | 86.4 (s) | | 82.3 | 74.4 | met |
-| CMFB phase margin (deg) | at least 55 | 77.4 (s) | | 77.7 | 70.2 | met |
-| Servo loop phase margin (deg) | at least 55 (project) | 66.3 (s) | | 69.5 | 62.7 | met |
+| Output noise at ff, 85 C, 100 Hz to 1 MHz (uV rms) | at most 150 (project) | | | | 128.65 (n) | met |
+| DDOFA loop phase margin (deg) | at least 55 | 86.4 (s) | | 82.3 | 75.3 (n) | met |
+| CMFB phase margin (deg) | at least 55 | 77.4 (s) | | 77.7 | 70.1 (n) | met |
+| Servo loop phase margin (deg) | at least 55 (project) | 66.3 (s) | | 69.5 | 62.7 (n) | met |
 | Start-up settling (us) | at most 20 | | | 19.65 | 12.75 (s) | met where run |
 | Common-mode settling after the hold and after a 2 Vpp burst (us) | at most 150 (project) | | | 38.1, 198.4 | 43.6, 164.4 | burst missed, pending |
 | Channel lift (mV) | within 4 (project) | -3.95 | -0.29 | -0.43 | -1.19 | met |

@@ -103,30 +103,31 @@ The DDOFA is drawn as seven bands stacked from the bottom, each with a wiring ch
 | outputs | output sinks, their copies, the followers' sinks and the bias mirrors, body on vss |
 | sinks | folding sinks, keep-alive sinks, CMFB pairs and tails, the bias diode |
 | isolated | xfa, xca, xn1, xnc, xcb and xfb, each in a p-well island on its own source, the islands in one deep n-well |
-| pair_b | xm4 and xm3 as one diffusion, ABBA, between dummies, in the n-well on sb; xpoa and xpra beside it |
-| pair_a | xm1 and xm2 the same way in the n-well on sa; xprb and xpob beside it |
+| pair_b | xm4 and xm3 as one diffusion, ABBA, between dummies, in the n-well on sb; xpoa and the four units of its copy (xpraa to xprad) beside it |
+| pair_a | xm1 and xm2 the same way in the n-well on sa; the four units of xpob's copy (xprba to xprbd) and xpob beside it |
 | loads | every PMOS with its body on vdda |
 
-The two input pairs are stacked with the same x, so the devices on a (xm1 and xm4) and on b (xm2 and xm3) share
-one centroid, as do the two devices of each pair. Every pin leaves upward on met1 to a met2 track of its net in
-the channel above. A net that appears in more than one channel, and every port, gets a met3 spine placed near
-the middle of its pins. The ports are labelled on their spines at the top edge. The output-stage PMOS each sit
-in an n-well on their own source. The MIMs reach their spines (za, zb and vss) on met4 straps that run out right
-of the resistors.
+The two input pairs are stacked with the same x, so the devices on a (xm1 and xm4) and on b (xm2 and xm3) share one
+centroid, as do the two devices of each pair. The output-stage tail xtp sits between the four units of the diode
+that it copies, two on each side, and its resistor between theirs, so tail and diode share a centroid too. Every
+pin leaves upward on met1 to a met2 track of its net in the channel above. A net that appears in more than one
+channel, and every port, gets a met3 spine placed near the middle of its pins. The ports are labelled on their
+spines at the top edge. The output-stage PMOS each sit in an n-well on their own source. The MIMs reach their
+spines (za, zb and vss) on met4 straps that run out right of the resistors.
 
 Splitting a resistor adds one head per segment, about 0.9 kOhm each at W 0.35 um, so the extracted resistors
 read up to about 2 % above the schematic (xrpbc, ten segments). LVS merges the segments and compares the summed length.
 
 ## Results
 
-From `signoff run signoff/core.toml` (extracted layout unless marked), run on two cores:
+From `signoff run signoff/core.toml` (extracted layout unless marked):
 
 | Check | rpair_r1 | ddofa |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
-| LVS | 35 devices, 10 ports match | 78 devices, 9 ports match |
-| Area | 3530 um2 (54.8 by 64.4 um) | 27,926 um2 |
-| Extracted wiring capacitance | 476.2 fF | 1696 fF |
+| LVS | 35 devices, 10 ports match | 89 devices, 9 ports match |
+| Area | 3530 um2 (54.8 by 64.4 um) | 40,230 um2 |
+| Extracted wiring capacitance | 476.2 fF | 2196 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair with
 the range part on (vgr on vg), cmr on vcm as in the replica and the hold released, trimmed to 141 kOhm a half
@@ -135,11 +136,11 @@ The schematic column comes from `signoff sim signoff/core.toml core --schematic`
 
 | Corner | Trimmed vg, extracted | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
 |---|---|---|---|---|---|
-| tt | 2.299 V | 87.7 deg | 91.0 deg | 2.01 MHz | -0.44 mV |
-| ss_cold | 2.283 V | 96.2 deg | 99.0 deg | 2.16 MHz | -0.67 mV |
-| ff_cold | 2.182 V | 83.5 deg | 86.8 deg | 2.45 MHz | -0.54 mV |
+| tt | 2.299 V | 82.8 deg | 87.8 deg | 1.91 MHz | -0.43 mV |
+| ss_cold | 2.283 V | 92.0 deg | 96.5 deg | 2.06 MHz | -0.67 mV |
+| ff_cold | 2.182 V | 79.9 deg | 83.9 deg | 2.25 MHz | -0.54 mV |
 
 The margin is high because the loop sees R1 in series with C1, whose zero adds phase near the crossing. Note that
-the loop is sensitive to the wiring on a and b (45 and 47 fF extracted) and on sa and sb (63 and 64 fF, the pair
+the loop is sensitive to the wiring on a and b (46 and 42 fF extracted) and on sa and sb (63 and 64 fF, the pair
 wells included). The bands are ordered so that the folding sinks, the cascodes and the input pairs sit next to
 each other, which keeps those nets short.

@@ -151,6 +151,29 @@ The tail sat at 0.53 V of Vds against the diode's 1.61 V, and Io+ + Io- read -17
 drain now sits on a copy of the P pair and its legs, whose drains close the diode, so the diode sees the tail's
 Vds: -1.8 to +2.4 nA over the corners (`ddofa_offset`).
 
+**The noise row missed at ff, 85 °C.** The locked corners pair ff with −40 °C only, so `noise` had never run at the
+hot end, where kT is largest and the capacitors smallest. There it read 153.58 µV against 150 (`signoff sim ...
+noise --corner ff_cold --at temp=85`, extracted core, commit 603ef44). A one-DDOFA .noise deck (integrator-2
+connection into a noiseless 281 kOhm, C node held on vcm, schematic) put 0.84 pA/rtHz at 10 kHz into the C node at
+ff, 85 °C, half of it from the copy chain that sets the output stage's tail (xnp1, xnp2, xpd and their resistors),
+because the diode passes the chain's noise to the tail in full and the tail's noise is common to both outputs.
+Neither the sinks' nor the tail's degeneration can rise, since at ss_cold they keep only 0.19 and 0.26 V of Vds
+above Vdsat. Fix: the copies, the diode and the P pair copy are four units of what they copy, at four times the
+current, so the chain's noise reaches the tail at a quarter of the power (0.68 pA/rtHz). The row
+`output_noise_ff_hot` now reads 128.65 µV.
+
+**The four-unit copy pair loaded the followers.** With its gates on fa and fb directly, the loop's phase margin at
+ff_cold fell from 74.4 to 63.3 degrees (`loop`, extracted core, replica the worst loop). Through 200 kOhm, 500 kOhm
+and 1 MOhm from fa and fb it read 69.7, 75.6 and 76.2 degrees, so 500 kOhm is kept (75.3 degrees with the copy
+units drawn as one finger each). The copy pair carries no DC gate current, so its Vds tracking is unchanged: Io+ +
+Io- reads -2.35 nA at ss_cold (`ddofa_offset`, -1.96 nA on the schematic before the change). The core deck's
+margin fell by about 5 degrees (82.8 to 92.0 degrees over its corners, `doc/layout.md`).
+
+**Four-unit copies and run time.** The extracted DDOFA grew from 98 to 115 transistors and from 106 to 174 poly
+pieces. On one machine, with the runs side by side, `ac` at tt took 408 s before the change and 318 s after it, and
+at ss_hot 178 s against 265 s (first version, 1 MOhm gate resistors and two-finger copy units); the run time of a
+whole-circuit bench is led by how its operating point converges, so no trend is read from these.
+
 **Folding sinks below both tails.** With 14 uA sinks against two 8 uA tails, both pairs could steer 16 uA into one
 node, cut off its cascode and latch the stage on a large step. The sinks now carry 17 uA and the loads 9.8 uA.
 
