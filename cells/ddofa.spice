@@ -24,9 +24,9 @@ xcb ob nbc b b sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ;
 
 * cascoded loads, current set by the CMFB
 xla la cmp pla vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=49 ps=49 ; 9.8 uA: 9 folded and the keep-alive sink
-xrla vdda pla vss sky130_fd_pr__res_high_po w=0.35 l=51.9 ; 0.5 V at 9.5 uA
+xrla vdda pla vss sky130_fd_pr__res_high_po w=1.4 l=223.5 ; 0.5 V at 9.5 uA, W 1.4 so the pair refers 0.4 mV of offset to the input
 xlb lb cmp plb vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=49 ps=49 ; as xla
-xrlb vdda plb vss sky130_fd_pr__res_high_po w=0.35 l=51.9 ; as xrla
+xrlb vdda plb vss sky130_fd_pr__res_high_po w=1.4 l=223.5 ; as xrla
 xpca oa pbc la vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; 9.5 uA
 xpcb ob pbc lb vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; as xpca
 

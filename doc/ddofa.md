@@ -48,13 +48,14 @@ core, and one-DDOFA scratch decks on the schematic (operating points and .noise)
 
 ### Offset, 4 mV σ
 
-Clean-clone CI sign-off run of a3fa4dc, 30 samples: 4.25 mV at tt and 4.31 mV at ss_hot, so the target is missed
-by 8 %. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
+`signoff sim` with the sign-off run's 30 seeds, extracted core: 3.67 mV at tt and 3.68 mV at ss_hot, under the
+4 mV target. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
 
 The kit draws the mismatch of a g5v0d10v5 device as a threshold shift alone, 12 mV·µm/√(WL) for the PMOS and
 8.2 mV·µm/√(WL) for the NMOS, and that of a res_high_po body as 2.06 %·µm/√(WL). We split the offset by rerunning
 the same 30 seeds in scratch decks with the mismatch of every device outside one group turned off (each other
-instance gets `mult=1e12`, which enters only the mismatch term). At tt:
+instance gets `mult=1e12`, which enters only the mismatch term). At tt, with the load resistors still at W 0.35 µm
+(clean-clone CI run of a3fa4dc):
 
 | Group | σ, schematic | σ, extracted |
 |---|---|---|
@@ -69,10 +70,14 @@ instance gets `mult=1e12`, which enters only the mismatch term). At tt:
 
 The input devices carry about three quarters of the variance (2 × 12 mV/√60 = 3.1 mV by hand). The extracted core
 draws each device as two fingers, so the same seeds land on other draws. The folding sinks refer only 0.6 mV to the
-input, because their 0.4 V of degeneration sets their current. Doubling the input devices met the target but
-moved calibrated f0 to 107.7 kHz at ss_cold. Widening the load resistors to W 1.4 µm and the loads to W 48 L 4
-read 3.57 and 3.58 mV with every f0, Q and THD row met in `signoff sim` (see `signoff/pending`); it is not in this
-circuit yet.
+input, because their 0.4 V of degeneration sets their current. The load resistors are now W 1.4 µm, which takes
+their share from 1.55 to about 0.4 mV by hand and the whole to about 3.4 mV. Larger input devices would take more
+off, but they load the ports and the gain stage: at W 26 µm the calibrated f0 at ss_cold rose to 103.0 kHz and Q
+at tt fell to 0.664 (`calib`, extracted core), so the inputs stay at W 20 µm.
+
+Thirty samples give σ only to about ±13 %, and a change anywhere in the extracted DDOFA's device order hands the
+same seeds to other devices. With the load resistors at W 0.35 µm the same design read 4.25, 3.31 and 4.17 mV at
+tt in three such draws, so the row's margin is smaller than a single run suggests.
 
 ### Output current ratio Io−/Io+, 0.3 % σ
 

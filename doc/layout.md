@@ -126,8 +126,8 @@ From `signoff run signoff/core.toml` (extracted layout unless marked):
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | 35 devices, 10 ports match | 89 devices, 9 ports match |
-| Area | 3530 um2 (54.8 by 64.4 um) | 40,230 um2 |
-| Extracted wiring capacitance | 476.2 fF | 2196 fF |
+| Area | 3530 um2 (54.8 by 64.4 um) | 41,078 um2 |
+| Extracted wiring capacitance | 476.2 fF | 2211 fF |
 
 The core row runs `tb/core.sp`: DDOFA1 in the integrator-1 connection with C1 as four MIM units, its R1 pair with
 the range part on (vgr on vg), cmr on vcm as in the replica and the hold released, trimmed to 141 kOhm a half
@@ -136,9 +136,9 @@ The schematic column comes from `signoff sim signoff/core.toml core --schematic`
 
 | Corner | Trimmed vg, extracted | Phase margin, extracted | Phase margin, schematic | Crossing, extracted | DC port tracking error, extracted |
 |---|---|---|---|---|---|
-| tt | 2.299 V | 82.8 deg | 87.8 deg | 1.91 MHz | -0.43 mV |
-| ss_cold | 2.283 V | 92.0 deg | 96.5 deg | 2.06 MHz | -0.67 mV |
-| ff_cold | 2.182 V | 79.9 deg | 83.9 deg | 2.25 MHz | -0.54 mV |
+| tt | 2.299 V | 82.7 deg | 87.8 deg | 1.91 MHz | -0.42 mV |
+| ss_cold | 2.283 V | 91.5 deg | 96.5 deg | 2.05 MHz | -0.67 mV |
+| ff_cold | 2.182 V | 79.5 deg | 84.0 deg | 2.25 MHz | -0.53 mV |
 
 The margin is high because the loop sees R1 in series with C1, whose zero adds phase near the crossing. Note that
 the loop is sensitive to the wiring on a and b (46 and 42 fF extracted) and on sa and sb (63 and 64 fF, the pair

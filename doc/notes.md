@@ -167,12 +167,13 @@ ff_cold fell from 74.4 to 63.3 degrees (`loop`, extracted core, replica the wors
 and 1 MOhm from fa and fb it read 69.7, 75.6 and 76.2 degrees, so 500 kOhm is kept (75.3 degrees with the copy
 units drawn as one finger each). The copy pair carries no DC gate current, so its Vds tracking is unchanged: Io+ +
 Io- reads -2.35 nA at ss_cold (`ddofa_offset`, -1.96 nA on the schematic before the change). The core deck's
-margin fell by about 5 degrees (82.8 to 92.0 degrees over its corners, `doc/layout.md`).
+margin fell by about 5 degrees (82.7 to 91.5 degrees over its corners, `doc/layout.md`).
 
 **Four-unit copies and run time.** The extracted DDOFA grew from 98 to 115 transistors and from 106 to 174 poly
-pieces. On one machine, with the runs side by side, `ac` at tt took 408 s before the change and 318 s after it, and
-at ss_hot 178 s against 265 s (first version, 1 MOhm gate resistors and two-finger copy units); the run time of a
-whole-circuit bench is led by how its operating point converges, so no trend is read from these.
+pieces (182 with the wider load resistors, under DDOFA offset). On one machine, with the runs side by side, `ac` at
+tt took 408 s before the change and 318 s after it, and at ss_hot 178 s against 265 s (first version, 1 MOhm gate
+resistors and two-finger copy units); the run time of a whole-circuit bench is led by how its operating point
+converges, so no trend is read from these.
 
 **Folding sinks below both tails.** With 14 uA sinks against two 8 uA tails, both pairs could steer 16 uA into one
 node, cut off its cascode and latch the stage on a large step. The sinks now carry 17 uA and the loads 9.8 uA.
@@ -336,6 +337,17 @@ simulation binary". Run `make cosim` first.
 **A run folder's deck gives other samples under plain ngspice.** Rerunning a signoff run folder's `run.sp` by hand
 draws other mismatch values, even with the same seed option. Set `SPICE_USERINIT_DIR` to the run's `spice/` folder
 so that the same start-up file is read.
+
+**The copy chain moved the offset draw.** The clean-clone CI run of 432442d, which changed only the output stage's
+copy chain, read the DDOFA offset at 4.17 and 4.23 mV (tt, ss_hot) against 3.31 and 3.36 mV in that of a4c45de. On
+the schematic, where the input devices come first in the netlist and keep their draws, the same 30 samples read
+3.03 and 3.07 mV at tt before and after the change, so the circuit's offset did not move: the extracted DDOFA's new
+devices handed the seeds to other devices, and the estimate of a σ near 4 mV moved by its own spread. Fix: the load
+resistors went from W 0.35 to W 1.4 um, which takes their share from about 1.55 to 0.4 mV: 3.67 and 3.68 mV on the
+same seeds (`ddofa_offset`, extracted core), with calibrated f0 and Q within 0.03 kHz and 0.001 of the run before
+at every corner (`calib`) and f0_ac at ss_cold unchanged. Inputs at W 26 um read 2.64 mV but moved calibrated f0
+at ss_cold to 103.0 kHz and Q at tt to 0.664, as the doubled inputs did before, and the loads at W 48 L 4 with
+W 4 um sink resistors added nothing on these seeds (3.69 mV), so neither was kept.
 
 ## Sign-off configuration
 
