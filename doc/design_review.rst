@@ -484,6 +484,12 @@ had no part in them (reading and hand calculation, no simulation). Its findings,
      - moderate
      - The tail's copy chain runs on four-unit copies at four times the sinks' current.
      - Row ``output_noise_ff_hot``.
+   * - R49
+     - The datasheet put ``ready`` at 2.9 V of VDDA (it rises at 2.9 times vcm) and gave the second cut's
+       figures as this circuit's.
+     - moderate
+     - Power-up order, held-code drift and output load stated; figures renewed or withdrawn.
+     - ``doc/datasheet.md``.
 
 The floating pairs, the range decision and the common-mode servo were then read and run by a reviewer who had no
 part in them (scratch decks of the schematic, ``signoff sim`` single-bench runs and hand calculation). Its findings,

@@ -48,8 +48,8 @@ core, and one-DDOFA scratch decks on the schematic (operating points and .noise)
 
 ### Offset, 4 mV σ
 
-`signoff sim` with the sign-off run's 30 seeds, extracted core: 3.67 mV at tt and 3.68 mV at ss_hot, under the
-4 mV target. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
+Clean-clone CI run of 785e081, 30 samples, extracted core: 3.67 mV at tt and 3.68 mV at ss_hot, under the 4 mV
+target. The systematic part is −0.5 mV at every corner (`ddofa_offset`).
 
 The kit draws the mismatch of a g5v0d10v5 device as a threshold shift alone, 12 mV·µm/√(WL) for the PMOS and
 8.2 mV·µm/√(WL) for the NMOS, and that of a res_high_po body as 2.06 %·µm/√(WL). We split the offset by rerunning
@@ -86,7 +86,8 @@ Met in the sign-off run at tt and ss_hot (30 samples). The systematic part is 0.
 
 ### Output common-mode current, ±20 nA
 
-−2.5 to +2.2 nA over the corners with no mismatch (`ddofa_offset`, extracted core). The tail copies a diode fed by
+−2.35 to +2.17 nA over the corners with no mismatch (`ddofa_offset`, clean-clone CI run of 785e081, extracted
+core). The tail copies a diode fed by
 exact copies of both sinks, and the diode's drain sits on a copy of the P pair, so it sees the tail's Vds.
 
 ### Noise into the C node, below 4kT/R2
@@ -94,14 +95,15 @@ exact copies of both sinks, and the diode's drain sits on a copy of the P pair, 
 Target 0.24 pA/√Hz at 27 °C. Only the output stage's common-mode current, I(xtp) − I(xsa) − I(xsb), reaches the C
 node: the loop turns the noise that lands on iop into an equal current on ion, so a difference between the outputs
 cancels there and a common part counts twice. The sinks, the tail and everything the tail copies therefore count in
-full, and each gives about 4kT/R of its degeneration resistor. One-DDOFA .noise deck (integrator-2 connection into a
-noiseless 281 kΩ, C node held on vcm, 10 µA into ibn, schematic): 0.61 pA/√Hz at 10 kHz and 0.56 pA/√Hz at 100 kHz
-at tt, 0.68 and 0.63 pA/√Hz at ff, 85 °C, so the target is missed by 2.5×. At tt the sinks with their resistors
+full, and each gives about 4kT/R of its degeneration resistor. One-DDOFA .noise deck (integrator-2 connection into
+a noiseless 281 kΩ, C node held on vcm, 10 µA into ibn, schematic): 0.61 pA/√Hz at 10 kHz and 0.56 pA/√Hz at 100
+kHz at tt, 0.68 and 0.63 pA/√Hz at ff, 85 °C, so the target is missed by 2.5×. At tt the sinks with their resistors
 carry 45 % of the power, the tail with xrtp 25 %, the copy chain at four times the current 18 %, the input devices
 7 %. Headroom keeps the sinks' and the tail's degeneration where it is: at ss_cold the sinks keep 0.19 V of Vds
-above Vdsat at the bottom of the C node's swing, and the tail 0.26 V. With the copy chain at the sinks' own
-current the same deck read 0.75 pA/√Hz at tt and 0.84 pA/√Hz at ff, 85 °C, half of it from the chain. The
-filter's output noise row is met at ff, 85 °C with 128.8 µV (`noise`, extracted core).
+above Vdsat at the bottom of the C node's swing, and the tail 0.26 V. In the clean-clone CI run of 785e081 the
+model bench's noise deck, which takes the port's voltage noise out, reads 0.57 pA/√Hz at 10 kHz at tt, and the
+filter's output noise is 84.5 to 109.1 µV over the four corners and 128.7 µV at ff, 85 °C (`noise`, extracted
+core).
 
 ### Supply current
 

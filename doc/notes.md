@@ -535,3 +535,8 @@ that sample now fails fast; it gives no value in `channel_lift_mismatch`, which 
 that sample's operating point does not converge was not found. At ff_cold every operating point of `noise` also
 went through the transient fallback, and that run took 31 minutes.
 
+**CI time fell without a change aimed at it.** The clean-clone runs of 432442d and 785e081 took 3013 and 2783 s on
+8 cores, against 7301 s for a4c45de, although the extracted DDOFA grew. Every `ac` run's operating point converged
+in both, and the run-minutes of each bench fell to about half (README). Nothing else ran on the machine during
+them; whether the earlier runs shared theirs is not recorded, so the cause is not established.
+
