@@ -175,6 +175,14 @@ tt took 408 s before the change and 318 s after it, and at ss_hot 178 s against 
 resistors and two-finger copy units); the run time of a whole-circuit bench is led by how its operating point
 converges, so no trend is read from these.
 
+**Listed misses after the copy chain and the load resistors.** Against the figures that `signoff/pending` held
+before (runs of 998e510 and a4c45de), the clean-clone CI run of 785e081 reads: Q at ff_cold 0.657 against 0.659,
+f0_ac at ss_cold 105.76 against 105.64 kHz, the burst settling at ff_cold 167.6 against 164.4 µs (198.4 to 197.2 at
+ss_hot), the 50 kHz common-mode shift at ff_cold 20.69 against 20.73 mV, the blocker product -23.47 to -27.71
+against -23.49 to -27.99 dBc, f0_definitions at ss_hot -2.62 against -2.66 %, the untrimmed offset within 24.3
+against 32.7 mV at 3 sigma. Each figure moved by 2 % of itself or less; measured as the distance past its limit,
+Q at ff_cold, f0_ac and the burst at ff_cold moved by 18 to 22 %.
+
 **Folding sinks below both tails.** With 14 uA sinks against two 8 uA tails, both pairs could steer 16 uA into one
 node, cut off its cascode and latch the stage on a large step. The sinks now carry 17 uA and the loads 9.8 uA.
 
