@@ -24,7 +24,7 @@ xcb ob nbc b b sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ;
 
 * cascoded loads, current set by the CMFB
 xla la cmp pla vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=49 ps=49 ; 9.8 uA: 9 folded and the keep-alive sink
-xrla vdda pla vss sky130_fd_pr__res_high_po w=1.4 l=223.5 ; 0.5 V at 9.5 uA, W 1.4 so the pair refers 0.4 mV of offset to the input
+xrla vdda pla vss sky130_fd_pr__res_high_po w=1.4 l=223.5 ; 0.5 V at 9.5 uA, W 1.4: 0.4 mV of input offset
 xlb lb cmp plb vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=49 ps=49 ; as xla
 xrlb vdda plb vss sky130_fd_pr__res_high_po w=1.4 l=223.5 ; as xrla
 xpca oa pbc la vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.5 as=3.5 pd=25 ps=25 ; 9.5 uA
@@ -66,7 +66,7 @@ xpoa ion fa soa soa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps
 xpob iop fb sob sob sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpoa
 xrda st soa vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; 0.2 V, sets the output gm to about 1/(100 kOhm) for the loop
 xrdb st sob vss sky130_fd_pr__res_high_po w=0.35 l=99.4 ; as xrda
-xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.6 uA at tt, a quarter of the diode xpda to xpdd, L 8 for 1/f
+xtp st pd stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; 3.6 uA at tt, a quarter of xpda to xpdd, L 8 for 1/f
 xrtp vdda stp vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; 0.5 V
 xsa ion ibn ssa vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.9 as=1.9 pd=14 ps=14 ; 1.8 uA at tt, the peak output current
 xrsa ssa vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 0.4 V
@@ -92,8 +92,8 @@ xrnp2a snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb, four in 
 xrnp2b snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
 xrnp2c snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
 xrnp2d snp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=199.7 ; as xrsb
-xnc pd nbc dnp dnp sky130_fd_pr__nfet_g5v0d10v5 w=21.2 l=1 ad=6.1 as=6.1 pd=43 ps=43 ; cascode at the folding density, so the copies sit near vcm like the sinks
-xpda dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; same device and resistor as xtp, four units
+xnc pd nbc dnp dnp sky130_fd_pr__nfet_g5v0d10v5 w=21.2 l=1 ad=6.1 as=6.1 pd=43 ps=43 ; folding density, so the copies sit near vcm like the sinks
+xpda dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; four units of xtp with its resistor
 xpdb dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; as xpda
 xpdc dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; as xpda
 xpdd dpd pd spd vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=33 ps=33 ; as xpda
@@ -101,7 +101,8 @@ xrpda vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp, four in p
 xrpdb vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
 xrpdc vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
 xrpdd vdda spd vss sky130_fd_pr__res_high_po w=0.35 l=124.5 ; as xrtp
-* the diode's drain sits on a copy of the P pair and its legs, so it sees the tail's Vds; the copy's drains close the diode
+* the diode's drain sits on a copy of the P pair and its legs, so it sees the tail's Vds; the copy's drains
+* close the diode
 * The copy's gates are four times the P pair's, so they reach fa and fb through 500 kOhm, which hides them from the
 * followers above about 2 MHz and keeps the loop's phase margin.
 xrga fa gfa vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 500 kOhm, no DC current
@@ -110,7 +111,7 @@ xpraa pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 p
 xprab pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpraa
 xprac pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpraa
 xprad pd gfa sra sra sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpraa
-xprba pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpob, so the signal cancels on pd
+xprba pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xpob, signal cancels on pd
 xprbb pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xprba
 xprbc pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xprba
 xprbd pd gfb srb srb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=21 ps=21 ; as xprba

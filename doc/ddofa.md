@@ -73,7 +73,7 @@ draws each device as two fingers, so the same seeds land on other draws. The fol
 input, because their 0.4 V of degeneration sets their current. The load resistors are now W 1.4 µm, which takes
 their share from 1.55 to about 0.4 mV by hand and the whole to about 3.4 mV. Larger input devices would take more
 off, but they load the ports and the gain stage: at W 26 µm the calibrated f0 at ss_cold rose to 103.0 kHz and Q
-at tt fell to 0.664 (`calib`, extracted core), so the inputs stay at W 20 µm.
+at tt fell to 0.664 (`calib` in `signoff sim` of that change, extracted core), so the inputs stay at W 20 µm.
 
 Thirty samples give σ only to about ±13 %, and a change anywhere in the extracted DDOFA's device order hands the
 same seeds to other devices. With the load resistors at W 0.35 µm the same design read 4.25, 3.31 and 4.17 mV at

@@ -120,7 +120,7 @@ read up to about 2 % above the schematic (xrpbc, ten segments). LVS merges the s
 
 ## Results
 
-From `signoff run signoff/core.toml` (extracted layout unless marked):
+From `signoff run signoff/core.toml` on the circuit of 785e081 (extracted layout unless marked):
 
 | Check | rpair_r1 | ddofa |
 |---|---|---|
